@@ -1,0 +1,42 @@
+# drystone-baseband build and checks
+
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+
+.PHONY: all build test unit signoff clean
+
+all: build
+	signoff sim signoff/modulator.toml mean_g8 --corner tt
+
+build: build/testctl.spice build/testctl_cosim.vvp
+
+build/testctl.json: rtl/testctl.sv scripts/synth_testctl.ys
+	@mkdir -p build
+	sed 's#LIBERTY_FILE#$(LIBERTY)#' scripts/synth_testctl.ys > build/synth_testctl.ys
+	TMPDIR=/tmp yosys -q -l build/synth_testctl.log -s build/synth_testctl.ys
+
+build/testctl.spice: build/testctl.json scripts/json2spice.py
+	python3 scripts/json2spice.py build/testctl.json $(KIT_CELLS)/spice/sg13g2_stdcell.spice $@
+
+build/testctl_cosim.vvp: rtl/testctl.sv benches/testctl_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -s testctl_cosim -o $@ rtl/testctl.sv benches/testctl_cosim.sv
+
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet pytest numpy
+
+unit: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+test: build unit
+
+signoff: build
+	@for config in $(SIGNOFF_CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

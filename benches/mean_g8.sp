@@ -1,0 +1,44 @@
+mean_g8: bitstream mean at G = 8, 0.25 of its full scale, 512 cycles after 64
+.include cells/modulator.spice
+.include benches/board.spice
+
+* A femtofarad and a teraohm on every node let Newton through the clock edges, where the whole modulator
+* otherwise stops with 'timestep too small'. The teraohm gives the floating thermal node of each rppd a
+* DC path, and the rppd models were the cause in a run with ideal resistors in their place.
+.option cshunt=1e-15 rshunt=1e12
+
+xboard vdd vrefp vrefn ibias clk inp inn board vdiff=18.75m ramp=1u
+xg0 g0 pin level=1
+xg1 g1 pin level=1
+xg2 g2 pin level=1
+xt0 t0 pin level=0
+xt1 t1 pin level=0
+xt2 t2 pin level=1
+xshort short pin level=0
+xdut inp inn vrefp vrefn ibias clk g0 g1 g2 t0 t1 t2 short dout vdd 0 modulator
+xload dout vdd 0 dout_load
+
+.control
+set num_threads=1
+save dout vdd inp inn vrefp vrefn
+tran 156.25n 90u
+
+* input at the pins, in units of the reference
+let expected_trace = 8 * (inp - inn) / (vrefp - vrefn)
+meas tran expected avg expected_trace from=10u to=90u
+meas tran supply avg vdd from=10u to=90u
+let half_supply = supply / 2
+set half = "$&half_supply"
+set expected = "$&expected"
+echo "expected = $expected"
+
+* dout sampled once a cycle, late in the cycle
+linearize dout
+let bits = dout gt $half
+let window = bits[65, 576]
+let mean = 2 * mean(window) - 1
+let error_pct = 100 * abs(mean - $expected)
+echo "mean = $&mean"
+echo "error_pct = $&error_pct"
+.endc
+.end

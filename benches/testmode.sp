@@ -1,0 +1,90 @@
+testmode: shorted-input count over 256 cycles, with the controller in d_cosim
+.include cells/modulator.spice
+.include benches/board.spice
+
+* A femtofarad and a teraohm on every node let Newton through the clock edges, where the whole modulator
+* otherwise stops with 'timestep too small'. The teraohm gives the floating thermal node of each rppd a
+* DC path, and the rppd models were the cause in a run with ideal resistors in their place.
+.option cshunt=1e-15 rshunt=1e12
+
+* inputs held through 100 kOhm with a 50 mV residual, as a tester would leave them
+xboard vdd vrefp vrefn ibias clk inp inn board vdiff=50m rsource=100k ramp=1u
+xg0 g0 pin level=0
+xg1 g1 pin level=0
+xg2 g2 pin level=0
+xt0 t0 pin level=0
+xt1 t1 pin level=0
+xt2 t2 pin level=1
+xdut inp inn vrefp vrefn ibias clk g0 g1 g2 t0 t1 t2 short dout vdd 0 modulator
+xload dout vdd 0 dout_load
+
+* controller pins: enter, abort mid-count, enter again, leave
+vrst rst_src 0 pwl 0 0 1u 0 1.001u {vdd}
+rrst rst_src rst_n 1k
+vten ten_src 0 pwl 0 0 1.5u 0 1.501u {vdd} 16.5u {vdd} 16.501u 0 18u 0 18.001u {vdd} 71.09375u {vdd} 71.09475u 0
+rten ten_src test_en 1k
+xwin win256 pin level=1
+xdc dc_read pin level=0
+
+* controller in d_cosim
+abridge_in [dout dc_read win256 test_en rst_n clk] [d_dout d_dc d_win d_ten d_rst d_clk] to_logic
+.model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
+actl [d_dout d_dc d_win d_ten d_rst d_clk] [d_done d_valid d_sdo d_short] controller
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/testctl_cosim.vvp"]
+abridge_out [d_done d_valid d_sdo d_short] [done sdo_valid sdo short_drive] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+rshort short_drive short 1k
+
+.control
+set num_threads=1
+save dout short test_en sdo sdo_valid inp inn vrefp vrefn vdd
+tran 156.25n 86.09375u
+
+* abort: short must follow test_en down at once
+meas tran supply avg vdd from=76.09375u to=86.09375u
+let half_supply = supply / 2
+set half = "$&half_supply"
+meas tran abort_at when test_en=$half fall=1
+meas tran release_at when short=$half fall=1
+let release_ns = 1e9 * (release_at - abort_at)
+
+* normal mode after leaving test mode, against the input at the pins
+let expected_trace = (inp - inn) / (vrefp - vrefn)
+meas tran normal_expected avg expected_trace from=76.09375u to=86.09375u
+echo "release_ns = $&release_ns"
+echo "normal_expected = $&normal_expected"
+
+* count shifted out after re-entry, MSB first
+linearize dout sdo sdo_valid
+let bits = dout gt $half
+let valid = sdo_valid gt $half
+let data = sdo gt $half
+let count = 0
+let shifted = 0
+let aborted_shifts = 0
+let k = 0
+while k < 455
+  if valid[k] > 0
+    if k < 116
+      let aborted_shifts = aborted_shifts + 1
+    else
+      let count = 2 * count + data[k]
+      let shifted = shifted + 1
+    end
+  end
+  let k = k + 1
+end
+let normal_window = bits[488, 551]
+let normal_mean = 2 * mean(normal_window) - 1
+
+echo "aborted_shifts = $&aborted_shifts"
+echo "normal_mean = $&normal_mean"
+if shifted = 13
+  let count_error_pct = 100 * abs(count - 128) / 256
+  echo "count = $&count"
+  echo "count_error_pct = $&count_error_pct"
+else
+  echo "the count was not shifted out after re-entry"
+end
+.endc
+.end
