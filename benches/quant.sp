@@ -91,7 +91,7 @@ cdout dout 0 20f
 .control
 set num_threads=1
 save v(clk) v(ph1) v(ph1d) v(ph2) v(ph2d) v(phr) v(xq.q) v(d) v(db) i(vprobe_pg) i(vprobe_q) i(vrefp_board) i(vrefn_board)
-tran 1n 1270.00n
+tran 0.1n 1270.00n
 
 * input signs, one a cycle
 let polarity = vector(8)

@@ -2,9 +2,8 @@ startup: supply ramp of 10 us under live references
 .include cells/modulator.spice
 .include benches/board.spice
 
-* A femtofarad and a teraohm on every node let Newton through the clock edges, where the whole modulator
-* otherwise stops with 'timestep too small'. The teraohm gives the floating thermal node of each rppd a
-* DC path, and the rppd models were the cause in a run with ideal resistors in their place.
+* The whole modulator can stop with 'timestep too small' at a clock edge. 1 fF and 1 TOhm on every node
+* carried the tt runs through.
 .option cshunt=1e-15 rshunt=1e12
 
 xboard vdd vrefp vrefn ibias clk inp inn board vdiff=0 ramp=10u

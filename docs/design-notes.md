@@ -12,3 +12,29 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **stab2 ran ph2 with every switch off.** The deck read the supply from `v(vdd_s)` while the AC plot was current, where it is 0. The DC value is now kept in a control variable.
 - **ph2 operating point moved at 85 C.** The 1 GOhm DC paths of the stability bench let junction leakage shift it. They are 100 MOhm now.
 - **settle2 printed zeros when a measure failed.** Each measure now starts from a checked marker, and the figures are left out when one fails.
+
+## First integrator (ota1, rbank, cbank, integ1)
+
+- **Wide single-finger PMOS.** 80 um PSP devices with one finger gave a higher source-gate voltage than the same width in narrow fingers. Fingers are 5 um or less now.
+- **DC gain of 57 dB.** The kit's lv NMOS has an intrinsic gain of only 20 to 45, even at L = 4 um. An NMOS cascode on the stage-1 loads and 2 um output NMOS gave 74 dB at tt.
+- **Common-mode phase margin of 37 degrees.** A slow mirror pole at the CMFB diode drove the large load gates. The loads were split into a fixed and a controlled part, and 0.2 pF bypass capacitors went across the sense resistors.
+- **Common-mode phase margin of 54.7 degrees at ff_hot.** The CMFB loop gain was halved (a 2 uA error pair, loads split 3 to 1 between fixed and controlled), which gave 60.8 degrees.
+- **Differential phase margin of 57 degrees at ff_hot.** The nulling resistor went from 15 to 22 kOhm, which puts its left-half-plane zero near crossover.
+- **DC gain of 68.6 dB at ff_hot.** The stage-1 cascode sat in triode with 0.09 V across it. A wider cascode, a retuned bias diode and 1 MOhm sense resistors gave 73.8 dB at the operating point.
+- **Flicker noise.** Small-area loads set the in-band noise. Loads and mirrors moved to L = 4 um at the same W/L, which took the .noise estimate from 81 to 57 nV/rtHz.
+- **Operating point behind open tuning switches.** The floating nodes of switched-off tuning units made gmin and source stepping fail. Each switched unit has a weak PMOS keeper to vdd.
+- **Gain bench read offset as gain error.** With 2 mV added at one OTA input, error_pct read 2.2% at G = 8. The offset drove OTA1 into saturation against the bench's reset switch, and the fixed ramp lengths then put window crossings next to DAC edges. The bench now holds after the reset, times the reset phase in a first pass to scale its ramps, and refuses any crossing within 50 ns of an edge.
+- **`.ic` on x1 in the gain bench.** Forcing x1 fought the CMFB and saturated stage 1. A reset switch across x1 replaced it.
+- **ss_cold read 0.78% at G = 1.** The virtual-ground common mode decayed from 0.55 V for 0.4 us and starved the input tail at 1.08 V. The inputs now start low by the amount that holds it at 0.40 V across the first DAC edge.
+
+## Quantizer, DAC, phase generator and input short
+
+- **Phase generator current and simulation cost.** The kit delay cell gives only 0.34 ns at tt, so a retiming phase T/16 after ph1 took 27 such cells, and the generator drew 11.5 uA and most of the modulator's simulation time. phr now comes from an rppd and cap_cmim delay sensed by a delay cell, and the non-overlap keeps its 15 kit delay cells.
+- **PMOS StrongARM at a 0.65 V input common mode, ss_cold.** It needed 25.9 ns, because almost no gate drive is left at 1.08 V and -40 C. x2 sits at 0.50 V (0.51 V at ss_cold), where the latch resolves in about 3 ns. A double-tail latch would widen the range.
+- **Quantizer operating point at ss_cold.** Some sizings left the tail floating in reset with the SR latch at its balance point. The sizing that converges without a nodeset was kept.
+- **Sign list in the quant bench.** `compose ... values 1 -1` was read as arithmetic. The elements are set one by one.
+
+## Whole modulator
+
+- **'Timestep too small' at clock edges.** The modulator stopped at a clock edge or at phr after a few to a few tens of cycles, with 'trouble with node vdd'. A run with the rppd models replaced by ideal resistors went through, while ideal capacitors in place of cap_cmim did not help. Each rppd carries a floating thermal node, so the modulator benches give every node 1 TOhm and 1 fF to ground (`.option rshunt=1e12 cshunt=1e-15`).
+- **Modulator benches start from a supply ramp.** A DC operating point of the whole modulator did not converge, because the first integrator has no DC feedback and the latches have balance points. The benches ramp VDD over 1 us, which is how the board powers up as well.
