@@ -2,8 +2,8 @@ power: supply power at G = 8 with the test controller idle
 .include cells/modulator.spice
 .include benches/board.spice
 
-* The whole modulator can stop with 'timestep too small' at a clock edge. 1 fF and 1 TOhm on every node
-* carried the tt runs through.
+* A step longer than about 1 ns across the quiet part of a cycle can end in 'timestep too small',
+* so the maximum step is 0.2 ns. 1 fF and 1 TOhm on every node give the floating switch nodes a path.
 .option cshunt=1e-15 rshunt=1e12
 .include build/testctl.spice
 
@@ -30,7 +30,7 @@ cdone done 0 10f
 .control
 set num_threads=1
 save vdd xboard.supply
-tran 156.25n 20u
+tran 156.25n 20u 0 0.2n
 let supply_current = xboard.supply - vdd
 meas tran current avg supply_current from=10u to=20u
 meas tran supply avg xboard.supply from=10u to=20u

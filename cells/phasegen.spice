@@ -2,49 +2,43 @@
 .subckt phasegen clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phr vdd vss
 
 * clock input
-xclkin clkbuf clk vdd vss sg13g2_buf_1
+xclkin clkn clk vdd vss sg13g2_inv_1
+xearly early clkn vdd vss sg13g2_inv_1
 
-* clock delay line
-* 5 cells keep ph1d and ph2d at least 1 ns behind ph1 and ph2 at ff and -40 C
-xdla1 dla1 clkbuf vdd vss sg13g2_dlygate4sd3_1
-xdla2 dla2 dla1 vdd vss sg13g2_dlygate4sd3_1
-xdla3 dla3 dla2 vdd vss sg13g2_dlygate4sd3_1
-xdla4 dla4 dla3 vdd vss sg13g2_dlygate4sd3_1
-xdla5 clk1 dla4 vdd vss sg13g2_dlygate4sd3_1
-* 10 more cells keep ph2 off until 2 ns after ph1d falls at ff and -40 C, and the same for ph1
-xdlb1 dlb1 clk1 vdd vss sg13g2_dlygate4sd3_1
-xdlb2 dlb2 dlb1 vdd vss sg13g2_dlygate4sd3_1
-xdlb3 dlb3 dlb2 vdd vss sg13g2_dlygate4sd3_1
-xdlb4 dlb4 dlb3 vdd vss sg13g2_dlygate4sd3_1
-xdlb5 dlb5 dlb4 vdd vss sg13g2_dlygate4sd3_1
-xdlb6 dlb6 dlb5 vdd vss sg13g2_dlygate4sd3_1
-xdlb7 dlb7 dlb6 vdd vss sg13g2_dlygate4sd3_1
-xdlb8 dlb8 dlb7 vdd vss sg13g2_dlygate4sd3_1
-xdlb9 dlb9 dlb8 vdd vss sg13g2_dlygate4sd3_1
-xdlb10 clk2 dlb9 vdd vss sg13g2_dlygate4sd3_1
+* delay ladder
+* Two rppd and cap_cmim sections replace the chain of kit delay cells, so only the two inverters that
+* sense the ladder switch between the clock edge and the phase edges.
+XRlag clkn lagslow vss rppd w=0.5e-6 l=64e-6 b=0 m=1  ; 33 kOhm, sets the ph1d lag, 1.9 ns at tt
+XClag lagslow vss cap_cmim w=5u l=5u  ; 38 fF, small to keep the ladder's current low
+XRgap lagslow gapslow vss rppd w=0.5e-6 l=100e-6 b=0 m=1  ; 51 kOhm, sets the non-overlap, 3.1 ns at ff hot or cold
+XCgap gapslow vss cap_cmim w=6u l=6u  ; 54 fF, small to keep the ladder's current low
+xmid mid lagslow vdd vss sg13g2_inv_1
+xlate late gapslow vdd vss sg13g2_inv_1
 
 * phase gates
-xgate1 ph1n clkbuf clk2 vdd vss sg13g2_nand2_1
-xgate1d ph1dn clk1 clk2 vdd vss sg13g2_nand2_1
-xgate2 ph2p clkbuf clk2 vdd vss sg13g2_nor2_1
-xgate2d ph2dp clk1 clk2 vdd vss sg13g2_nor2_1
+xgate1 ph1n early late vdd vss sg13g2_nand2_1
+xgate1d ph1dn mid late vdd vss sg13g2_nand2_1
+xgate2 ph2p early late vdd vss sg13g2_nor2_1
+xgate2d ph2dp mid late vdd vss sg13g2_nor2_1
 
 * phase drivers
-xph1 ph1 ph1n vdd vss sg13g2_inv_2
-xph1b ph1b ph1n vdd vss sg13g2_buf_2
+* Each complement is driven from its own phase instead of through a buffer, which saves a switching node.
+xph1 ph1 ph1n vdd vss sg13g2_inv_2  ; drive 2 for the switch gates and wiring on each phase
+xph1b ph1b ph1 vdd vss sg13g2_inv_2
 xph1d ph1d ph1dn vdd vss sg13g2_inv_2
-xph1db ph1db ph1dn vdd vss sg13g2_buf_2
-xph2 ph2 ph2p vdd vss sg13g2_buf_2
+xph1db ph1db ph1d vdd vss sg13g2_inv_2
 xph2b ph2b ph2p vdd vss sg13g2_inv_2
-xph2d ph2d ph2dp vdd vss sg13g2_buf_2
+xph2 ph2 ph2b vdd vss sg13g2_inv_2
 xph2db ph2db ph2dp vdd vss sg13g2_inv_2
+xph2d ph2d ph2db vdd vss sg13g2_inv_2
 
 * retiming phase
-* An RC delay sets phr because kit delay cells give only 0.34 ns each at tt, and the 30 of them that
-* T/16 takes cost 7 uA and most of the modulator's simulation time.
-xrin rdrive ph1n vdd vss sg13g2_inv_1
-XRdly rdrive rslow vss rppd w=0.5e-6 l=200e-6 b=0 m=1
-XCdly rslow vss cap_cmim w=8.2u l=8.2u
-xrth rsharp rslow vdd vss sg13g2_dlygate4sd3_1
-xphr phr rsharp vdd vss sg13g2_buf_2
+XRdly ph1b rslow vss rppd w=0.5e-6 l=210e-6 b=0 m=1  ; 108 kOhm, puts phr near T/16 after ph1
+XCdly rslow vss cap_cmim w=8.2u l=8.2u  ; 100 fF, less area than a longer rppd
+* A narrow hand-drawn inverter senses rslow, because a kit cell draws crowbar current for several ns
+* on this ramp. Two kit inverters after it give phr a sharp edge.
+XMsn rsense rslow vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; narrow for little crowbar current
+XMsp rsense rslow vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u  ; 1.5 times the NMOS for a mid-supply threshold
+xsharp rsharp rsense vdd vss sg13g2_inv_1
+xphr phr rsharp vdd vss sg13g2_inv_2  ; drive 2 for the flip-flop clock and its wiring
 .ends phasegen

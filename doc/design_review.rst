@@ -101,3 +101,32 @@ covering run is kept in the review table of the docs (docs/review.md).
      - The thresholds are mirrored about differential zero when the input is reversed, so each pair
        surrounds its own polarity's closed-loop mean.
      - gain bench
+
+Changes to the plan since the review
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Change and its reason
+     - Severity
+     - What it touches
+     - Covered by
+   * - C1
+     - phr comes from an rppd and cap_cmim delay (about 9 ns at tt, 13 ns at ss_cold, 7 ns at ff_hot)
+       sensed by a kit delay cell, instead of a chain of kit delay cells. T/16 took 27 cells at 0.34 ns
+       each, which cost 7 uA and most of the modulator's simulation time. The non-overlap generator
+       itself is still made of kit cells. The loop keeps c = b/2 for any delay, and a1 = 1/(3 + 2d/T)
+       moves by under 1.5% over the corners, well inside the tuning range. This change has not had a
+       review of its own yet.
+     - minor
+     - phasegen, the loop's delay term in the model
+     - quant bench (phr_delay_ns, margin_ns) at every corner
+   * - C2
+     - The controller gets a dc_read input (case S1), so a test count can be taken at a tester-applied
+       DC input with short held low.
+     - minor
+     - testctl ports
+     - logic bench, not built yet

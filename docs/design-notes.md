@@ -29,12 +29,12 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## Quantizer, DAC, phase generator and input short
 
-- **Phase generator current and simulation cost.** The kit delay cell gives only 0.34 ns at tt, so a retiming phase T/16 after ph1 took 27 such cells, and the generator drew 11.5 uA and most of the modulator's simulation time. phr now comes from an rppd and cap_cmim delay sensed by a delay cell, and the non-overlap keeps its 15 kit delay cells.
+- **Phase generator current and simulation cost.** The kit delay cell gives only 0.34 ns at tt, so a retiming phase T/16 after ph1 took 27 such cells, and the generator drew 11.5 uA and most of the modulator's simulation time. phr now comes from an rppd and cap_cmim delay. The 15 kit delay cells of the non-overlap, which still took about 700 of the 865 timepoints of each modulator cycle, gave way to a two-section rppd and cap_cmim ladder sensed by kit inverters.
 - **PMOS StrongARM at a 0.65 V input common mode, ss_cold.** It needed 25.9 ns, because almost no gate drive is left at 1.08 V and -40 C. x2 sits at 0.50 V (0.51 V at ss_cold), where the latch resolves in about 3 ns. A double-tail latch would widen the range.
 - **Quantizer operating point at ss_cold.** Some sizings left the tail floating in reset with the SR latch at its balance point. The sizing that converges without a nodeset was kept.
 - **Sign list in the quant bench.** `compose ... values 1 -1` was read as arithmetic. The elements are set one by one.
 
 ## Whole modulator
 
-- **'Timestep too small' at clock edges.** The modulator stopped at a clock edge or at phr after a few to a few tens of cycles, with 'trouble with node vdd'. A run with the rppd models replaced by ideal resistors went through, while ideal capacitors in place of cap_cmim did not help. Each rppd carries a floating thermal node, so the modulator benches give every node 1 TOhm and 1 fF to ground (`.option rshunt=1e12 cshunt=1e-15`).
+- **'Timestep too small' at clock edges.** The whole modulator stopped after a few to a few hundred cycles with 'trouble with node vdd' (mean512 at ss_cold at 4.9 us, mean_g8 at tt after 465 of 576 cycles), and the moment moved with every small change of netlist or options. On the ss_cold mean512 deck we tried stricter pivoting, KLU, more Newton iterations, backward Euler and trapezoidal integration, looser reltol and abstol, a larger gmin, 10 pF and 100 pF of decoupling on vdd, ideal resistors in place of every rppd, an RC filter for the logic supply, and the analog blocks, the phase generator or the quantizer alone on an ideal supply. Each moved the stop (to between 0.7 and 16 us) without removing it. Only three runs went through the 20 us deck: a 1 mOhm supply, the phase generator and quantizer together on an ideal supply, and a maximum step of 0.2 ns. The stops came at the end of steps of about 1 ns taken across the quiet part of the cycle, and a 1 ns maximum step still stopped at 11.2 us. The modulator benches now set a 0.2 ns maximum step, which cost about a quarter more CPU per cycle on that deck because far fewer steps are rejected. The underlying cause inside the simulator or the models was not found.
 - **Modulator benches start from a supply ramp.** A DC operating point of the whole modulator did not converge, because the first integrator has no DC feedback and the latches have balance points. The benches ramp VDD over 1 us, which is how the board powers up as well.
