@@ -116,9 +116,8 @@ Changes to the plan since the review
      - Covered by
    * - C1
      - phr comes from an rppd and cap_cmim delay (about 9 ns at tt, 13 ns at ss_cold, 7 ns at ff_hot)
-       sensed by a kit delay cell, instead of a chain of kit delay cells. T/16 took 27 cells at 0.34 ns
-       each, which cost 7 uA and most of the modulator's simulation time. The non-overlap generator
-       itself is still made of kit cells. The loop keeps c = b/2 for any delay, and a1 = 1/(3 + 2d/T)
+       sensed by a small inverter, instead of a chain of kit delay cells. T/16 took 27 cells at 0.34 ns
+       each, which cost 7 uA and most of the modulator's simulation time. The loop keeps c = b/2 for any delay, and a1 = 1/(3 + 2d/T)
        moves by under 1.5% over the corners, well inside the tuning range. This change has not had a
        review of its own yet.
      - minor
@@ -130,3 +129,17 @@ Changes to the plan since the review
      - minor
      - testctl ports
      - logic bench, not built yet
+   * - C3
+     - The non-overlap delays come from a two-section rppd and cap_cmim ladder sensed by kit inverters,
+       instead of 15 kit delay cells. The delay cells switched about 60 internal nodes at every clock
+       edge, which took most of the modulator's timepoints. The phase gates and drivers are still kit
+       cells. This change has not had a review of its own yet.
+     - minor
+     - phasegen
+     - quant bench (nonoverlap_ns, ph1d_lag_ns, margin_ns) at every corner
+   * - C4
+     - The modulator benches set a 0.2 ns maximum transient step, because longer steps across the quiet
+       part of a cycle ended in 'timestep too small'. This changes no circuit.
+     - minor
+     - mean512, mean_g8, testmode, power, startup
+     - the same benches

@@ -16,28 +16,28 @@ drystone-baseband is a second-order hybrid continuous-time/discrete-time sigma-d
 
 ## Results
 
-The figures below come from the schematic (nothing is drawn yet), at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives). The gain, stab1 and stab2 figures are from `signoff run signoff/modulator.toml` in the `.ci/run` of commit e471238, and the others from `signoff sim signoff/modulator.toml BENCH --corner CORNER` on the same netlists. Mismatch rows use 8 fixed seeds. signoff/pending lists every row that is not met or not built, with its reason.
+The figures below come from the schematic (nothing is drawn yet), at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives). They are from `signoff run signoff/modulator.toml` in the `.ci/run` of commit 4769a06 on a clean clone. Mismatch rows use 8 fixed seeds. signoff/pending lists every row that is not met or not built, with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| function_tt: mean at G = 8, 0.25 FS, 512 cycles | 2% FS | stops at cycle 465 | | | schematic |
-| mean_g1: mean at G = 1, 0.25 FS, 512 cycles | 2% FS | not measured yet | stops at 4.9 us | not measured yet | schematic |
+| function_tt: mean at G = 8, 0.25 FS, 512 cycles | 2% FS | 0.067% | | | schematic |
+| mean_g1: mean at G = 1, 0.25 FS, 512 cycles | 2% FS | 0.005% | 0.006% | 0.005% | schematic |
 | gain_error: worst gain code, 8 samples | 1% | 0.158% | 0.360% | 0.192% | schematic |
 | pm_ota1 | 55 deg | 71.3 | 72.1 | 64.9 | schematic |
 | pm_ota1_cm | 55 deg | 65.8 | 68.8 | 60.8 | schematic |
 | pm_ota2, worse phase | 55 deg | 81.6 | 86.7 | 78.6 | schematic |
-| test_count: 256-cycle shorted count | 1% FS | TESTTT | not measured yet | not measured yet | schematic |
-| power_g8 | 120 uW | POWER_TT | | | schematic |
-| startup | 100 cycles | stops at 6.1 us | stops at 8.2 us | STARTUPFF | schematic |
+| test_count: 256-cycle shorted count | 1% FS | 0 (128 of 256) | 0 (128 of 256) | 0 (128 of 256) | schematic |
+| power_g8 | 120 uW | not measured, time-out after 120 minutes | | | schematic |
+| startup | 100 cycles | 63 | 71 | 64 | schematic |
 | rc_tune_low / rc_tune_high | -25% / +25% | -36.4% / +27.3% | -36.4% / +27.3% | -36.4% / +27.3% | schematic |
 | ota1_offset (project row), 8 samples | 3 mV | 1.42 mV | 1.36 mV | 1.42 mV | schematic |
-| quant_margin (project row) | 4 ns | 8.60 ns | 11.11 ns | 6.82 ns | schematic |
+| quant_margin (project row) | 4 ns | 8.73 ns | 11.18 ns | 7.21 ns | schematic |
 | sndr_g1, dr, sfdr_g1, model_agreement | | not built | | | model |
 | logic_bench, reset_test, flow rows | | not built | | | logic |
 
-"Stops" means that ngspice ended the transient with 'timestep too small' at a clock edge before the bench could measure; docs/design-notes.md has what was tried. This is the main open problem of the design.
+The whole modulator costs about 5.5 s of CPU per clock cycle at tt (mean_g8 in the CI run above, between 50 and 55 minutes of CPU for its 576 cycles, with eight simulations sharing the machine's eight cores). That is about eight times the 0.7 s budget. The 0.2 ns maximum step that the modulator benches need (see docs/design-notes.md) sets a floor of 781 timepoints a cycle, and mean512 at tt took about 1060. The power bench also carries the controller's gate netlist, whose flip-flops are clocked while held in reset, and it costs more than 50 s of CPU a cycle. It had not finished its 128 cycles when its 120-minute time-out ended it, so power_g8 has no figure yet and stands in signoff/pending.
 
-The whole modulator costs about 9.4 s of CPU per clock cycle at tt (mean_g8 under `signoff sim`, 72.5 minutes of CPU for the 465 cycles it reached, on a machine shared with other runs). That is 13 times the 0.7 s budget. Most timepoints fall in the 5 ns after each clock edge, where the 15 kit delay cells of the phase generator switch one after another. CI takes about 100 minutes as a result.
+That CI run ended in SIGNOFF FAIL after 125 minutes, because the power time-out was not on the pending list then. Every other failed item was on the list, and the planted fault was caught. The pending row for power_g8 was added after that run, and CI has not been run again since, so SIGNOFF OPEN is expected but has not been seen.
 
 OTA1's input-referred noise is an estimate from .noise of the OTA alone (57 nV/rtHz averaged over 100 Hz to 25 kHz at tt), which is above the 45 nV/rtHz of the noise budget. ngspice has no periodic noise analysis, so the noise of the clocked circuit has not been simulated.
 

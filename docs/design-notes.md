@@ -33,8 +33,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **PMOS StrongARM at a 0.65 V input common mode, ss_cold.** It needed 25.9 ns, because almost no gate drive is left at 1.08 V and -40 C. x2 sits at 0.50 V (0.51 V at ss_cold), where the latch resolves in about 3 ns. A double-tail latch would widen the range.
 - **Quantizer operating point at ss_cold.** Some sizings left the tail floating in reset with the SR latch at its balance point. The sizing that converges without a nodeset was kept.
 - **Sign list in the quant bench.** `compose ... values 1 -1` was read as arithmetic. The elements are set one by one.
+- **Phase generator delays and the modulator's timepoints.** The 15 kit delay cells of the non-overlap switched about 60 nodes in turn at every clock edge, and the modulator took about 880 timepoints a cycle at tt. Two rppd and cap_cmim delays now set the lag and the non-overlap, each complement is driven from its own phase, and the modulator takes about 470. A first cut sensed the non-overlap and phr ramps with inverters, and 5 us startup runs with a 1 us ramp then stopped with 'timestep too small' at those crossings in 3 of 4 runs at tt. A kit delay cell senses both ramps now, and the stops are back near the old generator's rate: none in 6 runs at tt, 4 of 6 at ss_cold against 3 of 6.
 
 ## Whole modulator
 
 - **'Timestep too small' at clock edges.** The whole modulator stopped after a few to a few hundred cycles with 'trouble with node vdd' (mean512 at ss_cold at 4.9 us, mean_g8 at tt after 465 of 576 cycles), and the moment moved with every small change of netlist or options. On the ss_cold mean512 deck we tried stricter pivoting, KLU, more Newton iterations, backward Euler and trapezoidal integration, looser reltol and abstol, a larger gmin, 10 pF and 100 pF of decoupling on vdd, ideal resistors in place of every rppd, an RC filter for the logic supply, and the analog blocks, the phase generator or the quantizer alone on an ideal supply. Each moved the stop (to between 0.7 and 16 us) without removing it. Only three runs went through the 20 us deck: a 1 mOhm supply, the phase generator and quantizer together on an ideal supply, and a maximum step of 0.2 ns. The stops came at the end of steps of about 1 ns taken across the quiet part of the cycle, and a 1 ns maximum step still stopped at 11.2 us. The modulator benches now set a 0.2 ns maximum step, which cost about a quarter more CPU per cycle on that deck because far fewer steps are rejected. The underlying cause inside the simulator or the models was not found.
 - **Modulator benches start from a supply ramp.** A DC operating point of the whole modulator did not converge, because the first integrator has no DC feedback and the latches have balance points. The benches ramp VDD over 1 us, which is how the board powers up as well.
+- **Power bench past its time-out.** The power deck carries the controller's gate netlist, held in reset and clocked, which adds about 900 nodes whose flip-flops switch at every clock edge. With the 0.2 ns maximum step it cost more than 50 s of CPU a cycle, and CI's run ended it at its 120-minute time-out before the 128 cycles were done. This is not fixed yet, so power_g8 has no figure.
