@@ -33,7 +33,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **PMOS StrongARM at a 0.65 V input common mode, ss_cold.** It needed 25.9 ns, because almost no gate drive is left at 1.08 V and -40 C. x2 sits at 0.50 V (0.51 V at ss_cold), where the latch resolves in about 3 ns. A double-tail latch would widen the range.
 - **Quantizer operating point at ss_cold.** Some sizings left the tail floating in reset with the SR latch at its balance point. The sizing that converges without a nodeset was kept.
 - **Sign list in the quant bench.** `compose ... values 1 -1` was read as arithmetic. The elements are set one by one.
-- **Phase generator delays and the modulator's timepoints.** The 15 kit delay cells of the non-overlap switched about 60 nodes in turn at every clock edge, and the modulator took about 880 timepoints a cycle at tt. Two rppd and cap_cmim delays now set the lag and the non-overlap, each complement is driven from its own phase, and the modulator takes about 470. A first cut sensed the non-overlap and phr ramps with inverters, and 5 us startup runs with a 1 us ramp then stopped with 'timestep too small' at those crossings in 3 of 4 runs at tt. A kit delay cell senses both ramps now, and the stops are back near the old generator's rate: none in 6 runs at tt, 4 of 6 at ss_cold against 3 of 6.
+- **Slow ramps in the phase generator and long steps.** With the modulator's step unbounded, 5 us startup runs with a 1 us ramp stopped with 'timestep too small' as an inverter sensed gapslow or rslow, in 3 of 4 runs at tt against none of 4 with the old delay cells. Sensing both ramps with a kit delay cell brought the stops back to the old rate, but with the benches' 0.2 ns maximum step the inverters went through all 6 runs at tt and ss_cold, with 13 switching nodes against 18 and about 3% fewer timepoints, so they stay.
 
 ## Whole modulator
 
