@@ -2,10 +2,6 @@ mean512: bitstream mean at G = 1, 0.25 FS, 512 cycles after 64
 .include cells/modulator.spice
 .include benches/board.spice
 
-* A step longer than about 1 ns across the quiet part of a cycle can end in 'timestep too small',
-* so the maximum step is 0.2 ns. 1 fF and 1 TOhm on every node give the floating switch nodes a path.
-.option cshunt=1e-15 rshunt=1e12
-
 xboard vdd vrefp vrefn ibias clk inp inn board vdiff=150m ramp=1u
 xg0 g0 pin level=0
 xg1 g1 pin level=0
@@ -20,6 +16,7 @@ xload dout vdd 0 dout_load
 .control
 set num_threads=1
 save dout vdd inp inn vrefp vrefn
+* 0.2 ns maximum step: see benches/board.spice
 tran 156.25n 90u 0 0.2n
 
 * input at the pins, in units of the reference

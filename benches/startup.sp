@@ -2,10 +2,6 @@ startup: supply ramp of 10 us under live references
 .include cells/modulator.spice
 .include benches/board.spice
 
-* A step longer than about 1 ns across the quiet part of a cycle can end in 'timestep too small',
-* so the maximum step is 0.2 ns. 1 fF and 1 TOhm on every node give the floating switch nodes a path.
-.option cshunt=1e-15 rshunt=1e12
-
 xboard vdd vrefp vrefn ibias clk inp inn board vdiff=0 ramp=10u
 xg0 g0 pin level=0
 xg1 g1 pin level=0
@@ -20,6 +16,7 @@ xload dout vdd 0 dout_load
 .control
 set num_threads=1
 save dout xdut.x1p xdut.x1n xdut.x2p xdut.x2n
+* 0.2 ns maximum step: see benches/board.spice
 tran 156.25n 21.875u 0 0.2n
 
 * once a cycle, late in ph2, where both integrators have settled

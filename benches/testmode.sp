@@ -2,10 +2,6 @@ testmode: shorted-input count over 256 cycles, with the controller in d_cosim
 .include cells/modulator.spice
 .include benches/board.spice
 
-* A step longer than about 1 ns across the quiet part of a cycle can end in 'timestep too small',
-* so the maximum step is 0.2 ns. 1 fF and 1 TOhm on every node give the floating switch nodes a path.
-.option cshunt=1e-15 rshunt=1e12
-
 * inputs held through 100 kOhm with a 50 mV residual, as a tester would leave them
 xboard vdd vrefp vrefn ibias clk inp inn board vdiff=50m rsource=100k ramp=1u
 xg0 g0 pin level=0
@@ -37,6 +33,7 @@ rshort short_drive short 1k
 .control
 set num_threads=1
 save dout short test_en sdo sdo_valid inp inn vrefp vrefn vdd
+* 0.2 ns maximum step: see benches/board.spice
 tran 156.25n 86.09375u 0 0.2n
 
 * abort: short must follow test_en down at once

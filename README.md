@@ -27,7 +27,7 @@ The figures below come from the schematic (nothing is drawn yet), at the three c
 | pm_ota1_cm | 55 deg | 65.8 | 68.8 | 60.8 | schematic |
 | pm_ota2, worse phase | 55 deg | 81.6 | 86.7 | 78.6 | schematic |
 | test_count: 256-cycle shorted count | 1% FS | 0 (128 of 256) | 0 (128 of 256) | 0 (128 of 256) | schematic |
-| power_g8 | 120 uW | not measured, time-out after 120 minutes | | | schematic |
+| power_g8: modulator + controller held in reset | 120 uW | 81.65 uW (76.30 + 5.36), `signoff sim` | | | schematic |
 | startup | 100 cycles | 63 | 71 | 64 | schematic |
 | rc_tune_low / rc_tune_high | -25% / +25% | -36.4% / +27.3% | -36.4% / +27.3% | -36.4% / +27.3% | schematic |
 | ota1_offset (project row), 8 samples | 3 mV | 1.42 mV | 1.36 mV | 1.42 mV | schematic |
@@ -35,9 +35,9 @@ The figures below come from the schematic (nothing is drawn yet), at the three c
 | sndr_g1, dr, sfdr_g1, model_agreement | | not built | | | model |
 | logic_bench, reset_test, flow rows | | not built | | | logic |
 
-The whole modulator costs about 5.5 s of CPU per clock cycle at tt (mean_g8 in the CI run above, between 50 and 55 minutes of CPU for its 576 cycles, with eight simulations sharing the machine's eight cores). That is about eight times the 0.7 s budget. The 0.2 ns maximum step that the modulator benches need (see docs/design-notes.md) sets a floor of 781 timepoints a cycle, and mean512 at tt took about 1060. The power bench also carries the controller's gate netlist, whose flip-flops are clocked while held in reset, and it costs more than 50 s of CPU a cycle. It had not finished its 128 cycles when its 120-minute time-out ended it, so power_g8 has no figure yet and stands in signoff/pending.
+The whole modulator costs about 4.2 s of CPU per clock cycle at tt: mean_g8 run alone for 64 cycles with ngspice's `rusage` took 269 s, about 1200 timepoints a cycle at 2.9 Newton iterations each. That is six times the 0.7 s budget. About three quarters of the timepoints sit at the floor of the 0.2 ns maximum step that the modulator benches need (docs/design-notes.md), and device evaluation takes nearly all of the time. In CI, with eight simulations sharing the machine's eight cores, a cycle costs more: mean_g8's 576 cycles took 59 minutes in the CI run of commit 4769a06, about 6.1 s a cycle. The power bench runs the controller's gate netlist in a transient of its own, because beside the modulator it cost over 50 s a cycle and ran past a 120-minute time-out; the two decks took about 13 and 6 minutes at tt.
 
-That CI run ended in SIGNOFF FAIL after 125 minutes, because the power time-out was not on the pending list then. Every other failed item was on the list, and the planted fault was caught. The pending row for power_g8 was added after that run, and CI has not been run again since, so SIGNOFF OPEN is expected but has not been seen.
+The power figure above is from `signoff sim signoff/modulator.toml power --corner tt`, after the CI run named above; CI has not yet been run with this power bench.
 
 OTA1's input-referred noise is an estimate from .noise of the OTA alone (57 nV/rtHz averaged over 100 Hz to 25 kHz at tt), which is above the 45 nV/rtHz of the noise budget. ngspice has no periodic noise analysis, so the noise of the clocked circuit has not been simulated.
 
@@ -70,7 +70,7 @@ signoff judges the design against the specification's locked rows. Only a run wh
 |---|---|
 | cells/ | one SPICE subcircuit per block, and the top level cells/modulator.spice |
 | rtl/ | the test controller in SystemVerilog |
-| benches/ | ngspice testbenches, one per bench of signoff/modulator.toml |
+| benches/ | ngspice testbenches, one per bench of signoff/modulator.toml, except power: benches/power.py runs two decks, the modulator's and the controller's, and adds their power |
 | scripts/ | the controller's synthesis script and its netlist writer |
 | signoff/ | the configuration, its copy of the locked limits, and the pending list |
 | tests/ | tests of the project's scripts |
