@@ -16,7 +16,7 @@ drystone-baseband is a second-order hybrid continuous-time/discrete-time sigma-d
 
 ## Results
 
-The figures below come from the schematic (nothing is drawn yet), at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives). They are from `signoff run signoff/modulator.toml` in the `.ci/run` of commit 94c2dde on a clean clone, with an empty HOME (59 minutes in all, verdict SIGNOFF OPEN). Mismatch rows use 8 fixed seeds. signoff/pending lists every row that is not met or not built, with its reason.
+The figures below come from the schematic (nothing is drawn yet), at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives). They are from `signoff run signoff/modulator.toml` in the `.ci/run` of commit afbada7 on a clean clone, with an empty HOME (57 minutes in all, verdict SIGNOFF OPEN). Mismatch rows use 8 fixed seeds. signoff/pending lists every row that is not met or not built, with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -35,7 +35,7 @@ The figures below come from the schematic (nothing is drawn yet), at the three c
 | sndr_g1, dr, sfdr_g1, model_agreement | | not built | | | model |
 | logic_bench, reset_test, flow rows | | not built | | | logic |
 
-The whole modulator costs about 4.2 s of CPU per clock cycle at tt: mean_g8 run alone for 64 cycles with ngspice's `rusage` took 269 s, about 1200 timepoints a cycle at 2.9 Newton iterations each. That is six times the 0.7 s budget. About three quarters of the timepoints sit at the floor of the 0.2 ns maximum step that the modulator benches need (docs/design-notes.md), and device evaluation takes nearly all of the time. In that CI run, with eight simulations sharing the machine's eight cores, mean_g8's 576 cycles took 41 minutes (4.2 s a cycle) and testmode's 551 cycles 53 to 55 minutes (about 6 s a cycle, with the controller in d_cosim). The power bench runs the controller's gate netlist in a transient of its own (benches/power.py), because beside the modulator it cost over 50 s a cycle and ran past a 120-minute time-out in an earlier CI run; in the run above its modulator deck took 9 minutes and its controller deck 6.
+The whole modulator costs about 4.2 s of CPU per clock cycle at tt: mean_g8 run alone for 64 cycles with ngspice's `rusage` took 269 s, about 1200 timepoints a cycle at 2.9 Newton iterations each. That is six times the 0.7 s budget. About three quarters of the timepoints sit at the floor of the 0.2 ns maximum step that the modulator benches need (docs/design-notes.md), and device evaluation takes nearly all of the time. In the CI run named above, with eight simulations sharing the machine's eight cores, mean_g8's 576 cycles took 39 minutes (4.0 s a cycle) and testmode's 551 cycles 51 to 52 minutes (about 5.6 s a cycle, with the controller in d_cosim). The power bench runs the controller's gate netlist in a transient of its own (benches/power.py), because beside the modulator it cost over 50 s a cycle and ran past a 120-minute time-out in an earlier CI run; in the run above its modulator deck took 9 minutes and its controller deck 6.
 
 The controller idles at 5.36 uW (4.5 uA) in that bench, with dout toggling at every cycle, against 2 uA in the supply-current budget of the plan; the total stays 38 uW below the limit.
 
