@@ -32,7 +32,7 @@ cdone done 0 10f
 set num_threads=1
 save vdd supply
 tran 156.25n 2.5u 0 0.2n
-* 8 cycles after the ramp and 0.25 us: two periods of dout
+* 8 cycles from 0.25 us after the ramp ends: four periods of dout
 let supply_current = (supply - vdd) / 1
 meas tran current avg supply_current from=1.25u to=2.5u
 meas tran level avg supply from=1.25u to=2.5u
