@@ -2,7 +2,7 @@
 
 * Simulator settings of every modulator bench. A step longer than about 1 ns across the quiet part of a
 * cycle can end in 'timestep too small', so each bench's tran line sets a maximum step of 0.2 ns
-* (docs/design-notes.md, whole modulator). 1 fF and 1 TOhm on every node give the floating switch nodes a path.
+* (design notes, whole modulator). 1 fF and 1 TOhm on every node give the floating switch nodes a path.
 .option cshunt=1e-15 rshunt=1e12
 
 .subckt board vdd vrefp vrefn ibias clk inp inn params: vdiff=0 rsource=100 ramp=0

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit existed, by reading it against the specification and redoing its
 arithmetic, and again later by a second reading of the plan. The table keeps each fault that held, the fix
 that went into the plan or the design, and the bench or run that covers it. The latest result of each
-covering run is kept in the review table of the docs (docs/review.md).
+covering run is kept in the review table beside this document.
 
 .. list-table::
    :header-rows: 1

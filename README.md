@@ -35,7 +35,7 @@ The figures below come from the schematic (nothing is drawn yet), at the three c
 | sndr_g1, dr, sfdr_g1, model_agreement | | not built | | | model |
 | logic_bench, reset_test, flow rows | | not built | | | logic |
 
-The whole modulator costs about 4.2 s of CPU per clock cycle at tt: mean_g8 run alone for 64 cycles with ngspice's `rusage` (the schematic deck that signoff wrote for commit 4769a06, shortened to 10 us, outside CI) took 269 s, about 1200 timepoints a cycle at 2.9 Newton iterations each. That is six times the 0.7 s budget. About three quarters of the timepoints sit at the floor of the 0.2 ns maximum step that the modulator benches need (docs/design-notes.md), and device evaluation takes nearly all of the time. In the CI run named above, with eight simulations sharing the machine's eight cores, mean_g8's 576 cycles took 39 minutes (4.0 s a cycle) and testmode's 551 cycles 51 to 52 minutes (about 5.6 s a cycle, with the controller in d_cosim). The power bench runs the controller's gate netlist in a transient of its own (benches/power.py), because beside the modulator it cost over 50 s a cycle and ran past a 120-minute time-out in an earlier CI run; in the run above its modulator deck took 9 minutes and its controller deck 6.
+The whole modulator costs about 4.2 s of CPU per clock cycle at tt: mean_g8 run alone for 64 cycles with ngspice's `rusage` (the schematic deck that signoff wrote for commit 4769a06, shortened to 10 us, outside CI) took 269 s, about 1200 timepoints a cycle at 2.9 Newton iterations each. That is six times the 0.7 s budget. About three quarters of the timepoints sit at the floor of the 0.2 ns maximum step that the modulator benches need (design notes), and device evaluation takes nearly all of the time. In the CI run named above, with eight simulations sharing the machine's eight cores, mean_g8's 576 cycles took 39 minutes (4.0 s a cycle) and testmode's 551 cycles 51 to 52 minutes (about 5.6 s a cycle, with the controller in d_cosim). The power bench runs the controller's gate netlist in a transient of its own (benches/power.py), because beside the modulator it cost over 50 s a cycle and ran past a 120-minute time-out in an earlier CI run; in the run above its modulator deck took 9 minutes and its controller deck 6.
 
 The controller idles at 5.36 uW (4.5 uA) in that bench, with dout toggling at every cycle, against 2 uA in the supply-current budget of the plan; the total stays 38 uW below the limit.
 
@@ -74,4 +74,4 @@ signoff judges the design against the specification's locked rows. Only a run wh
 | scripts/ | the controller's synthesis script and its netlist writer |
 | signoff/ | the configuration, its copy of the locked limits, and the pending list |
 | tests/ | tests of the project's scripts |
-| doc/, docs/ | design review, review table and design notes |
+| doc/ | design review, review table and design notes |

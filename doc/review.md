@@ -1,6 +1,6 @@
 # Review table
 
-Each finding of the design review (see doc/design_review.rst) is listed with what covers it now and the latest result. Figures come from the schematic (nothing is drawn yet), in the `signoff run` of `.ci/run` on a clean clone of commit afbada7 unless another run is named, with nominal devices unless samples are named.
+Each finding of the design review (see the design review) is listed with what covers it now and the latest result. Figures come from the schematic (nothing is drawn yet), in the `signoff run` of `.ci/run` on a clean clone of commit afbada7 unless another run is named, with nominal devices unless samples are named.
 
 | Id | Covered by | Latest result |
 |---|---|---|
@@ -13,7 +13,7 @@ Each finding of the design review (see doc/design_review.rst) is listed with wha
 | R7 | stab1 cm_pm_deg at ss_cold, startup at ss_cold | cm_pm_deg 68.8 at ss_cold. startup settles both common modes and toggles dout after 71 cycles at ss_cold (63 at tt, 64 at ff_hot), against 100. |
 | R8 | model x1_peak, x2_peak | not built (the model comes later). Ci2 is 7 units in integ2. |
 | R9 | stab2 in both phases, settle2 | pm_ota2 81.6 / 86.7 / 78.6 degrees (tt / ss_cold / ff_hot), worse phase ph2. settle2 at tt (an earlier `signoff sim` run, because `signoff run` skips settle2 as no row uses it): step errors -0.36% and -0.27%, linear settling error -0.13% and -0.25%. |
-| R10 | measured cost per cycle in the README, CI's run time | 4.2 s of CPU per cycle at tt (mean_g8 alone over 64 cycles with `rusage`, outside CI), 4.0 s over its 576 cycles in the CI run, six times the 0.7 s budget, reported in the README. The CI run took 57 minutes on eight cores; testmode, the longest bench, took 51 to 52 minutes. Not met: the cost stays over budget (docs/design-notes.md). |
+| R10 | measured cost per cycle in the README, CI's run time | 4.2 s of CPU per cycle at tt (mean_g8 alone over 64 cycles with `rusage`, outside CI), 4.0 s over its 576 cycles in the CI run, six times the 0.7 s budget, reported in the README. The CI run took 57 minutes on eight cores; testmode, the longest bench, took 51 to 52 minutes. Not met: the cost stays over budget (design notes). |
 | R11 | model_agreement | not built (the model comes later) |
 | S1 | logic bench with a DC reading | dc_read is in rtl/testctl.sv. The logic bench is not built yet, so no run covers it. |
 | S2 | project row ota1_offset on gain.offset_mv, 8 samples at every corner | worst sample 1.42 mV (tt), 1.36 mV (ss_cold), 1.42 mV (ff_hot), against 3 mV. The row names all three corners and judged every sample at each in the CI run of afbada7 (in the run before, of 94c2dde, it named no corners and judged the tt samples only). The row holds every sample to 3 mV, which with 8 samples is not a 3-sigma bound. |
