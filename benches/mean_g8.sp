@@ -17,7 +17,7 @@ xload dout vdd 0 dout_load
 set num_threads=1
 save dout vdd inp inn vrefp vrefn
 * 0.2 ns maximum step: see benches/board.spice
-tran 156.25n 90u 0 0.2n
+tran 156.25n 90.078125u 78.125n 0.2n
 
 * input at the pins, in units of the reference
 let expected_trace = 8 * (inp - inn) / (vrefp - vrefn)
@@ -28,7 +28,8 @@ set half = "$&half_supply"
 set expected = "$&expected"
 echo "expected = $expected"
 
-* dout sampled once a cycle, late in the cycle
+* dout sampled at kT + T/2, the clock's rising edge, where the controller counts
+* Saving starts at T/2, so the grid of linearize falls on those edges.
 linearize dout
 let bits = dout gt $half
 let window = bits[65, 576]

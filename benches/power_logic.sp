@@ -17,9 +17,9 @@ vwin win_src 0 {vdd}
 rwin win_src win256 1k
 vdc dc_src 0 0
 rdc dc_src dc_read 1k
-* dout toggling at every clock, the busiest a bitstream can be, changing 10 ns after the rising edge
-* as the quantizer's output does
-vdout dout_src 0 pulse 0 {vdd} 88.125n 1n 1n 155.25n 312.5n
+* dout toggling at every clock, the busiest a bitstream can be, changing 4 ns after the clock starts to
+* fall, as the output retimed at ph2 does
+vdout dout_src 0 pulse 0 {vdd} 160.25n 1n 1n 155.25n 312.5n
 rdout dout_src dout 1k
 
 xctl clk rst_n test_en win256 dc_read dout short sdo sdo_valid done vdd 0 testctl
@@ -31,7 +31,9 @@ cdone done 0 10f
 .control
 set num_threads=1
 save vdd supply
-tran 156.25n 2.5u 0 0.2n
+* No maximum step: the controller alone runs through without one, and a 0.2 ns step took ten times the
+* timepoints for a figure 0.09 uW higher.
+tran 156.25n 2.5u
 * 8 cycles from 0.25 us after the ramp ends: four periods of dout
 let supply_current = (supply - vdd) / 1
 meas tran current avg supply_current from=1.25u to=2.5u

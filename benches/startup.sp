@@ -17,9 +17,9 @@ xload dout vdd 0 dout_load
 set num_threads=1
 save dout xdut.x1p xdut.x1n xdut.x2p xdut.x2n
 * 0.2 ns maximum step: see benches/board.spice
-tran 156.25n 21.875u 0 0.2n
+tran 156.25n 21.953125u 78.125n 0.2n
 
-* once a cycle, late in ph2, where both integrators have settled
+* once a cycle at the clock's rising edge, the end of ph2, where both integrators have settled
 linearize dout xdut.x1p xdut.x1n xdut.x2p xdut.x2n
 let cm1 = (xdut.x1p + xdut.x1n) / 2
 let cm2 = (xdut.x2p + xdut.x2n) / 2

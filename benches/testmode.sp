@@ -34,7 +34,7 @@ rshort short_drive short 1k
 set num_threads=1
 save dout short test_en sdo sdo_valid inp inn vrefp vrefn vdd
 * 0.2 ns maximum step: see benches/board.spice
-tran 156.25n 86.09375u 0 0.2n
+tran 156.25n 86.171875u 78.125n 0.2n
 
 * abort: short must follow test_en down at once
 meas tran supply avg vdd from=76.09375u to=86.09375u
@@ -51,6 +51,8 @@ echo "release_ns = $&release_ns"
 echo "normal_expected = $&normal_expected"
 
 * count shifted out after re-entry, MSB first
+* Every signal is sampled at kT + T/2, just ahead of the clock's rising edge: sdo still holds the bit
+* of the edge before, and dout the decision retimed at ph2.
 linearize dout sdo sdo_valid
 let bits = dout gt $half
 let valid = sdo_valid gt $half
