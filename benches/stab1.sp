@@ -169,10 +169,74 @@ foreach code 0 7
   end
 end
 
+* DC gain over a 0.3 V swing of each output
+* The loop is open at DC, because only C1 closes it, so a sweep of the probe moves x1 along the OTA's own curve.
+* A coarse sweep finds where either output reaches 0.3 V from the balanced common mode, a fine one gives the slope.
+alterparam gcode=0
+alterparam tcode=0
+alterparam vdm=0
+alterparam idm=0
+alterparam vcm=0
+alterparam icm=0
+reset
+op
+let cmout = (v(x1p)+v(x1n))/2
+set cmv = "$&cmout"
+dc vzp -20m 20m 10u
+let cm0 = $cmv
+let dev = v(x1p) - cm0
+let vlo = 1
+let vhi = 1
+meas dc vlo when dev=-0.3
+meas dc vhi when dev=0.3
+if vlo = 1
+  let okall = 0
+  echo "dc sweep: the low end of the swing was not reached"
+  let vlo = -10u
+end
+if vhi = 1
+  let okall = 0
+  echo "dc sweep: the high end of the swing was not reached"
+  let vhi = 10u
+end
+let step = (vhi - vlo)/1000
+let from = vlo - 5*step
+let to = vhi + 5*step
+set fromv = "$&from"
+set tov = "$&to"
+set stepv = "$&step"
+dc vzp $fromv $tov $stepv
+let cm0 = $cmv
+let devp = v(x1p) - cm0
+let devn = v(x1n) - cm0
+let x1d = v(x1p) - v(x1n)
+let vind = v(ginp) - v(ginn)
+let aol = deriv(x1d)/deriv(vind)
+let n = length(aol)
+let k = 1
+let gainswing = 1000
+let inside = 0
+while k < n - 1
+  if abs(devp[k]) <= 0.3
+    if abs(devn[k]) <= 0.3
+      let gainswing = min(gainswing, db(abs(aol[k])))
+      let inside = inside + 1
+    end
+  end
+  let k = k + 1
+end
+if inside < 900
+  let okall = 0
+  echo "dc sweep: only $&inside points inside the swing"
+end
+let gainop = gainmin
+echo "dc gain over the swing: $&gainswing dB, $&gainop dB at the operating point, output common mode $cmv V"
+
 if okall = 1
   echo "pm_deg = $&pmdm"
   echo "cm_pm_deg = $&pmcm"
-  echo "dc_gain_db = $&gainmin"
+  echo "dc_gain_db = $&gainswing"
+  echo "dc_gain_op_db = $&gainop"
 end
 .endc
 .end
