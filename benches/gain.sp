@@ -4,7 +4,7 @@ gain: gain codes of the first integrator from four integration slopes
 
 .param gcode=0 pol=1
 .param vdiff={0.15/(gcode+1)}
-* hold after the reset (th, also in the first-pass measures), then reset phase up to tr, fast ramp tf and slow ramp ts
+* hold under the servo (th, also in the first-pass measures), then reset phase up to tr, fast ramp tf and slow ramp ts
 .param th=250n tr=2u tf=320n ts=530n
 
 * supply and bias
@@ -23,8 +23,15 @@ Rrn refn vrefn 100
 * Both DAC outputs sit at VREFP in the operating point, so the inputs start low by the amount that keeps the
 * virtual grounds at 0.40 V across the first DAC edge. Otherwise their common mode decays for microseconds at G = 1.
 .param vstart={0.4-0.3/(gcode+1)}
-Vinp sinp 0 pwl(0 {vstart} {th} {vstart} {th+1n} 0.4 {tr} 0.4 {tr+1n} {0.4+pol*vdiff/2})
-Vinn sinn 0 pwl(0 {vstart} {th} {vstart} {th+1n} 0.4 {tr} 0.4 {tr+1n} {0.4-pol*vdiff/2})
+Vinp pinp 0 pwl(0 {vstart} {th} {vstart} {th+1n} 0.4 {tr} 0.4 {tr+1n} {0.4+pol*vdiff/2})
+Vinn pinn 0 pwl(0 {vstart} {th} {vstart} {th+1n} 0.4 {tr} 0.4 {tr+1n} {0.4-pol*vdiff/2})
+
+* servo for the operating point and the hold
+* Until th the bench feeds x1 back to the input difference, so OTA1 sits in a closed loop at its own offset
+* instead of saturating, and nothing has to recover when the ramps begin. The common mode is left alone.
+Vservo servo 0 pwl(0 1 {th} 1 {th+1n} 0)
+Bsinp sinp 0 v=v(pinp) - v(servo)*(v(x1p)-v(x1n))/2
+Bsinn sinn 0 v=v(pinn) + v(servo)*(v(x1p)-v(x1n))/2
 Rinp sinp inp 100
 Rinn sinn inn 100
 
@@ -48,7 +55,22 @@ Rt1 0 t1 1k
 Rt2 vt2 t2 1k
 
 Xdac d db dacp dacn vrefp vrefn vdd 0 dac
+* vos_test adds an offset at one OTA1 input, to show that the four slopes cancel it. With it at zero the
+* bench runs the integ1 cell itself; otherwise it wires integ1's own pieces with the source in series.
+.param vos_test=0
+.if (vos_test == 0)
 Xint inp inn dacp dacn x1p x1n g0 g1 g2 0 0 t2 ibn vdd 0 integ1
+.else
+Xamp vgpos vgn x1p x1n ibn vdd 0 ota1
+Vostest vgpos vgp dc {vos_test}
+Xres inp inn dacp dacn vgp vgn g0 g1 g2 vdd 0 rbank
+Xcapp vgp x1n 0 0 t2 vdd 0 cbank
+Xcapn vgn x1p 0 0 t2 vdd 0 cbank
+* wire load, removed once drawn
+Cwgp vgp 0 20f
+* wire load, removed once drawn
+Cwgn vgn 0 20f
+.endif
 * wire load, removed once drawn
 Cwdp dacp 0 10f
 * wire load, removed once drawn
@@ -66,11 +88,6 @@ Cwxp x1p 0 10f
 * wire load, removed once drawn
 Cwxn x1n 0 10f
 
-* reset switch across x1 for the operating point, open after 1 ns
-Vrst srst 0 pwl(0 {vdd} 1n {vdd} 2n 0)
-Rrst srst rst 1k
-XRST x1p rst x1n 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; x1 starts near zero
-
 .control
 set num_threads=1
 save v(x1p) v(x1n) v(inp) v(inn) v(vrefp) v(vrefn)
@@ -79,10 +96,9 @@ let offmax = 0
 let okall = 1
 
 * Each ramp spans 0.45 V of x1 centred on its window, so a window stays 0.175 V clear of both DAC edges.
-* OTA1's offset saturates it against the reset switch in the operating point, and the recovery moves x1 by
-* up to 0.2 V and both common modes for a few hundred ns during the hold. A first pass therefore times the
-* reset phase to reach the fast ramp's start level, or starts the fast ramp early from further down, and
-* scales the ramp lengths to the measured slope, so the offset can't push a window against an edge.
+* OTA1's offset tilts every slope, so a first pass times the reset phase to reach the fast ramp's start
+* level, or starts the fast ramp early from further down, and scales the ramp lengths to the measured slope.
+* That way the offset can't push a window against an edge.
 * The ramp ratios 5/4 and 3/4 follow from 0.25 FS.
 let span = 0.45
 let xstart = 0.075 - span/2
