@@ -185,23 +185,23 @@ set cmv = "$&cmout"
 dc vzp -20m 20m 10u
 let cm0 = $cmv
 let dev = v(x1p) - cm0
-let vlo = 1
-let vhi = 1
-meas dc vlo when dev=-0.3
-meas dc vhi when dev=0.3
-if vlo = 1
+let vin_low = 1
+let vin_high = 1
+meas dc vin_low when dev=-0.3
+meas dc vin_high when dev=0.3
+if vin_low = 1
   let okall = 0
   echo "dc sweep: the low end of the swing was not reached"
-  let vlo = -10u
+  let vin_low = -10u
 end
-if vhi = 1
+if vin_high = 1
   let okall = 0
   echo "dc sweep: the high end of the swing was not reached"
-  let vhi = 10u
+  let vin_high = 10u
 end
-let step = (vhi - vlo)/1000
-let from = vlo - 5*step
-let to = vhi + 5*step
+let step = (vin_high - vin_low)/1000
+let from = vin_low - 5*step
+let to = vin_high + 5*step
 set fromv = "$&from"
 set tov = "$&to"
 set stepv = "$&step"
