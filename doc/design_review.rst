@@ -102,6 +102,102 @@ covering run is kept in the review table beside this document.
        surrounds its own polarity's closed-loop mean.
      - gain bench
 
+Review of the first landing
+---------------------------
+
+The schematic modulator that first met every transistor row was read block by block with its benches, one
+transient at tt was plotted, and the cause of the 0.2 ns maximum step was chased on a reduced circuit. R21
+to R23 came from a later reading of the change to retiming at ph2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The modulator benches needed a 0.2 ns maximum step, so a cycle cost 4.2 s of CPU (1050 to 1200
+       timepoints, most at the 0.2 ns floor). Without it the run stopped with 'timestep too small' where a
+       gate sensed a slow RC ramp of the phase generator.
+     - major
+     - Retime the DAC at the rising edge of ph2, so the phase generator needs no delay line, and build it
+       of kit cells with no RC ramp sensed by a gate. Drop the maximum step once mean_g8 and mean512 at
+       ss_cold run through without it. Budget 1.4 s a cycle.
+     - rusage on mean_g8 over 64 cycles at tt, CI's run time
+   * - R13
+     - The quant bench drove the latch at a 0.40 V common mode, but integ2 holds x2 near 0.50 V at the
+       decision, where the PMOS latch is slower, so the margin was judged at an easier point.
+     - major
+     - The bench takes its common mode from integ2 at that corner, and the margin is to the fall of ph1.
+     - quant at every corner and at the crossings
+   * - R14
+     - The phase generator held a hand-drawn inverter and rppd and cap_cmim delays. Its delays followed the
+       passive corner while the latch followed the transistor corner, a crossing that no CI corner runs.
+     - major
+     - As R12, no delay line and kit cells only.
+     - quant and stab2 at the crossings
+   * - R15
+     - The gain bench still read OTA1 offset as gain error at ss_cold: 2 mV added at one OTA1 input moved
+       code 0 from 0.068% to 0.293%.
+     - major
+     - Mend the bench's reset disturbance so that 2 mV moves no code by more than 0.05% at any corner, and
+       record that run.
+     - gain at every corner, with and without 2 mV
+   * - R16
+     - OTA1's DC gain at the ends of a 0.3 V swing was 70.1 dB at ss_cold and 71.7 dB at ff_hot against the
+       72 dB budget.
+     - minor
+     - stab1 prints dc gain over the swing at every corner beside gain_error. OTA1's gain is raised if
+       gain_error at any corner passes 0.6%.
+     - stab1 dc_gain_db, gain_error
+   * - R17
+     - OTA1's .noise estimate is 57 nV/rtHz against the 45 nV/rtHz budget, which leaves about 5 dB over the
+       SNDR and DR limits before the loop's other losses.
+     - minor
+     - None now. If sndr_g1 or dr keeps less than 3 dB of margin at any corner, OTA1's flicker noise is
+       lowered first.
+     - the model rows at every corner (not built yet)
+   * - R18
+     - With retiming at ph2, d changes a few ns after the clock falls, which is at multiples of T, so a
+       bench that samples dout at kT samples on the edge.
+     - major
+     - Sample dout at kT + T/2, the clock's rising edge, and align the model's 512-bit window by decision
+       index.
+     - mean512, mean_g8, testmode, startup
+   * - R19
+     - The review table and design notes were in docs/ and the design review in doc/.
+     - minor
+     - One folder, doc/.
+     - reading
+   * - R20
+     - The ideal loop's SQNR at -3 dBFS depends on the tone (79.6 dB at bin 83 against 85 to 87 dB
+       elsewhere), so a model bench that reports one tone can hide a miss of sndr_g1.
+     - major
+     - The model bench reports the worst of at least three tones spread over the band, with their bins.
+     - model sndr_db at every corner (not built yet)
+   * - R21
+     - The cost argument rested on reduced runs. With a 0.2 ns step still forced a cycle costs at least 781
+       timepoints, and five kit delay cells take about 400 timepoints a cycle.
+     - major
+     - The maximum step goes only when mean_g8 over all its cycles and mean512 at ss_cold run through
+       without it. The phase generator holds as few delay cells as its timing needs.
+     - rusage on mean_g8, both full runs
+   * - R22
+     - Cd2's charge freezes when ph1b opens the shared plate at the fall of ph1, so a margin measured to
+       the fall of ph1d overstates it, and a q edge after ph1 falls would give Cd2 and the DAC different
+       decisions.
+     - major
+     - q must settle before ph1 falls, and the quant bench measures its margin to the fall of ph1.
+     - quant at every corner
+   * - R23
+     - The plan's SQNR figures came from 16384 samples and one tone and were about 2 dB high.
+     - minor
+     - Restated from 65536-sample records at several tones.
+     - the model bench (not built yet)
+
 Changes to the plan since the review
 ------------------------------------
 

@@ -26,6 +26,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Gain bench read offset as gain error.** With 2 mV added at one OTA input, error_pct read 2.2% at G = 8. The offset drove OTA1 into saturation against the bench's reset switch, and the fixed ramp lengths then put window crossings next to DAC edges. The bench now holds after the reset, times the reset phase in a first pass to scale its ramps, and refuses any crossing within 50 ns of an edge.
 - **`.ic` on x1 in the gain bench.** Forcing x1 fought the CMFB and saturated stage 1. A reset switch across x1 replaced it.
 - **ss_cold read 0.78% at G = 1.** The virtual-ground common mode decayed from 0.55 V for 0.4 us and starved the input tail at 1.08 V. The inputs now start low by the amount that holds it at 0.40 V across the first DAC edge.
+- **Gain bench still read OTA1 offset as gain error at ss_cold.** With 2 mV added at one OTA1 input, code 0 moved from 0.044% to 0.243% (C1 = 2.60 pF). In the operating point the offset drove OTA1 into saturation against the reset switch across x1, and after release the output common mode jumped by 80 mV and pulled the virtual grounds up through C1, which took about a microsecond to settle, across the slope windows. The bench now feeds x1 back to the input difference until the ramps begin, so OTA1 starts in a closed loop at its own offset, and 2 mV moves no code by more than 0.004% at any corner.
+- **OTA1's DC gain judged only at the operating point.** stab1 printed 75.2 dB at ss_cold, but over a 0.3 V swing per side the gain falls to 69.9 dB (71.7 dB at ff_hot), below the 72 dB budget. stab1 now prints the worst gain from a DC sweep of the open loop over the swing as dc_gain_db, and the operating-point figure as dc_gain_op_db. The gain was not raised, because gain_error stays below 0.26% with 8 samples at every corner.
+- **Common-mode phase margin with C1 = 2.60 pF.** The larger C1 took cm_pm_deg at ff_hot from 60.8 to 58.9 degrees (G = 8, tuning code 0), under the 60 degree budget and above the 55 degree limit. Wider tuning switches (2.6 um for the 237 fF unit) changed it by under 0.05 degrees. Not mended yet.
 
 ## Quantizer, DAC, phase generator and input short
 
