@@ -56,13 +56,13 @@ CWPH2D ph2d 0 20f
 * wire load, removed once drawn
 CWPH2DB ph2db 0 20f
 
-* d toggles every cycle, 10 ns after ph1 rises, high in even cycles
-VD d_s 0 pulse(0 {vdd} 11n 1n 1n {tper - 1n} {2*tper})
-RD d_s d 1k
-VDB db_s 0 pulse({vdd} 0 11n 1n 1n {tper - 1n} {2*tper})
-RDB db_s db 1k
+* q toggles every cycle, 10 ns after ph1 rises, high in even cycles
+VQ q_s 0 pulse(0 {vdd} 11n 1n 1n {tper - 1n} {2*tper})
+RQ q_s q 1k
+VQB qb_s 0 pulse({vdd} 0 11n 1n 1n {tper - 1n} {2*tper})
+RQB qb_s qb 1k
 
-XDUT x1p x1n x2p x2n d db ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vrefp vrefn ibn vdd 0 integ2
+XDUT x1p x1n x2p x2n q qb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vrefp vrefn ibn vdd 0 integ2
 
 * start x2 at -0.25 V differential and its common mode near rest, so 12 cycles stay in the swing
 .ic v(x2p)=0.375 v(x2n)=0.625 v(xdut.cms)=0.3
@@ -123,7 +123,7 @@ while pass < 2
     let bad = 1
   end
 
-  * d is high in even cycles, and ncyc is even, so cycle ncyc-2 steps down and ncyc-1 steps up
+  * q is high in even cycles, and ncyc is even, so cycle ncyc-2 steps down and ncyc-1 steps up
   let down = xb - xa
   let up = xc - xb
   let down_ideal = (2/7)*xs1 - (1/7)*rs1

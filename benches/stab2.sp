@@ -35,13 +35,13 @@ VPH2D ph2d_s 0 0
 RPH2D ph2d_s ph2d 50
 VPH2DB ph2db_s 0 {vdd}
 RPH2DB ph2db_s ph2db 50
-VD d_s 0 {vdd}
-RD d_s d 1k
-VDB db_s 0 0
-RDB db_s db 1k
+VQ q_s 0 {vdd}
+RQ q_s q 1k
+VQB qb_s 0 0
+RQB qb_s qb 1k
 
 * the integ2 network and ota2, with the loops opened at the OTA inputs and the cmfb pin
-XNET x1p x1n x2p x2n vgp vgn cms d db ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vrefp vrefn ibn vdd 0 integ2_network
+XNET x1p x1n x2p x2n vgp vgn cms q qb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vrefp vrefn ibn vdd 0 integ2_network
 XOTA vgp_o vgn_o x2p x2n cms_o ibn vdd 0 ota2
 
 * series injection, differential or common mode

@@ -2,7 +2,7 @@
 .include ota2.spice
 
 * capacitors, switches and common-mode feedback around ota2
-.subckt integ2_network x1p x1n x2p x2n vgp vgn cms d db ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vrefp vrefn ibn vdd vss
+.subckt integ2_network x1p x1n x2p x2n vgp vgn cms q qb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vrefp vrefn ibn vdd vss
 
 * Cs2 from x1p, dumps into vgn whose Ci2 goes to x2p
 * input transmission gate, x1 spans 0.15 to 0.9 V
@@ -14,13 +14,13 @@ XS2P ap ph2d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XCS2PA ap bp cap_cmim w=5.72u l=5.72u
 XCS2PB ap bp cap_cmim w=5.72u l=5.72u
 
-* Cd2, VREFN when d is high, VREFP when d is low
+* Cd2, VREFN when q is high, VREFP when q is low
 XCD2P cp bp cap_cmim w=5.72u l=5.72u
-* d selects the reference and ph1d samples it, two switches in series, each about 2 kOhm
-XS5DP dnp d vrefn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* q selects the reference and ph1d samples it, two switches in series, each about 2 kOhm
+XS5DP dnp q vrefn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XS5P cp ph1d dnp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * PMOS twice as wide, its source is only 0.7 V
-XS6DP dpp d vrefp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS6DP dpp q vrefp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XS6P cp ph1db dpp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XS7P cp ph2d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -46,11 +46,11 @@ XS2N an ph2d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XCS2NA an bn cap_cmim w=5.72u l=5.72u
 XCS2NB an bn cap_cmim w=5.72u l=5.72u
 
-* Cd2 on this side takes VREFP when d is high
+* Cd2 on this side takes VREFP when q is high
 XCD2N cn bn cap_cmim w=5.72u l=5.72u
-XS5DN dnn db vrefn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS5DN dnn qb vrefn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XS5N cn ph1d dnn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XS6DN dpn db vrefp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS6DN dpn qb vrefp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XS6N cn ph1db dpn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XS7N cn ph2d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -105,7 +105,7 @@ CWVGN vgn vss 20f
 
 .ends
 
-.subckt integ2 x1p x1n x2p x2n d db ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vrefp vrefn ibn vdd vss
-XNET x1p x1n x2p x2n vgp vgn cms d db ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vrefp vrefn ibn vdd vss integ2_network
+.subckt integ2 x1p x1n x2p x2n q qb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vrefp vrefn ibn vdd vss
+XNET x1p x1n x2p x2n vgp vgn cms q qb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vrefp vrefn ibn vdd vss integ2_network
 XOTA vgp vgn x2p x2n cms ibn vdd vss ota2
 .ends

@@ -17,11 +17,11 @@ xinteg1 inp inn dacp dacn x1p x1n g0 g1 g2 t0 t1 t2 ibn1 vdd vss integ1
 xdac d db dacp dacn vrefp vrefn vdd vss dac
 
 * second integrator
-xinteg2 x1p x1n x2p x2n d db ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vrefp vrefn ibn2 vdd vss integ2
+xinteg2 x1p x1n x2p x2n q qb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vrefp vrefn ibn2 vdd vss integ2
 
 * quantizer and clock phases
-xquant x2p x2n ph1 phr d db dout vdd vss quantizer
-xphase clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phr vdd vss phasegen
+xquant x2p x2n ph1 ph2 q qb d db dout vdd vss quantizer
+xphase clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd vss phasegen
 
 * bias
 xbias ibias ibn1 ibn2 vdd vss bias
@@ -33,6 +33,8 @@ cw_x1p x1p vss 10f
 cw_x1n x1n vss 10f
 cw_x2p x2p vss 10f
 cw_x2n x2n vss 10f
+cw_q q vss 10f
+cw_qb qb vss 10f
 cw_d d vss 10f
 cw_db db vss 10f
 cw_ibn1 ibn1 vss 10f
@@ -46,5 +48,4 @@ cw_ph2 ph2 vss 20f
 cw_ph2b ph2b vss 20f
 cw_ph2d ph2d vss 20f
 cw_ph2db ph2db vss 20f
-cw_phr phr vss 20f
 .ends modulator

@@ -1,44 +1,28 @@
 * two-phase non-overlapping clock generator
-.subckt phasegen clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phr vdd vss
+.subckt phasegen clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd vss
 
 * clock input
-xclkin clkn clk vdd vss sg13g2_inv_1
-xearly early clkn vdd vss sg13g2_inv_1
+xclkin early clk vdd vss sg13g2_buf_1
 
-* delay ladder
-* Two rppd and cap_cmim sections replace the chain of kit delay cells, so only the two inverters that
-* sense the ladder switch between the clock edge and the phase edges.
-XRlag clkn lagslow vss rppd w=0.5e-6 l=64e-6 b=0 m=1  ; 33 kOhm, sets the ph1d lag, 1.9 ns at tt
-XClag lagslow vss cap_cmim w=5u l=5u  ; 38 fF, small to keep the ladder's current low
-XRgap lagslow gapslow vss rppd w=0.5e-6 l=100e-6 b=0 m=1  ; 51 kOhm, sets the non-overlap, 3.1 ns at ff hot or cold
-XCgap gapslow vss cap_cmim w=6u l=6u  ; 54 fF, small to keep the ladder's current low
-xmid mid lagslow vdd vss sg13g2_inv_1
-xlate late gapslow vdd vss sg13g2_inv_1
+* delay chain
+* Every phase edge follows one of three taps of a single chain. The early tap ends a phase, the middle
+* tap ends its delayed copy, and the late tap starts the other phase, so one chain serves both clock
+* edges. At ff, 1.32 V and -40 C the sd3 cell gives 0.26 ns and the sd1 cell 0.09 ns.
+xlag1 lag1 early vdd vss sg13g2_dlygate4sd3_1
+xlag2 mid lag1 vdd vss sg13g2_dlygate4sd1_1  ; lag 0.35 ns at ff cold
+xgap1 gap1 mid vdd vss sg13g2_dlygate4sd3_1
+xgap2 late gap1 vdd vss sg13g2_dlygate4sd3_1  ; non-overlap 0.5 ns at ff cold, less one gate
 
 * phase gates
-xgate1 ph1n early late vdd vss sg13g2_nand2_1
-xgate1d ph1dn mid late vdd vss sg13g2_nand2_1
-xgate2 ph2p early late vdd vss sg13g2_nor2_1
-xgate2d ph2dp mid late vdd vss sg13g2_nor2_1
+* drive 2, each output is a phase line with its switch gates
+xgate1 ph1b early late vdd vss sg13g2_nand2_2
+xgate1d ph1db mid late vdd vss sg13g2_nand2_2
+xgate2 ph2 early late vdd vss sg13g2_nor2_2
+xgate2d ph2d mid late vdd vss sg13g2_nor2_2
 
-* phase drivers
-* Each complement is driven from its own phase instead of through a buffer, which saves a switching node.
-xph1 ph1 ph1n vdd vss sg13g2_inv_2  ; drive 2 for the switch gates and wiring on each phase
-xph1b ph1b ph1 vdd vss sg13g2_inv_2
-xph1d ph1d ph1dn vdd vss sg13g2_inv_2
-xph1db ph1db ph1d vdd vss sg13g2_inv_2
-xph2b ph2b ph2p vdd vss sg13g2_inv_2
-xph2 ph2 ph2b vdd vss sg13g2_inv_2
-xph2db ph2db ph2dp vdd vss sg13g2_inv_2
-xph2d ph2d ph2db vdd vss sg13g2_inv_2
-
-* retiming phase
-XRdly ph1b rslow vss rppd w=0.5e-6 l=210e-6 b=0 m=1  ; 108 kOhm, puts phr near T/16 after ph1
-XCdly rslow vss cap_cmim w=8.2u l=8.2u  ; 100 fF, less area than a longer rppd
-* A narrow hand-drawn inverter senses rslow, because a kit cell draws crowbar current for several ns
-* on this ramp. Two kit inverters after it give phr a sharp edge.
-XMsn rsense rslow vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; narrow for little crowbar current
-XMsp rsense rslow vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u  ; 1.5 times the NMOS for a mid-supply threshold
-xsharp rsharp rsense vdd vss sg13g2_inv_1
-xphr phr rsharp vdd vss sg13g2_inv_2  ; drive 2 for the flip-flop clock and its wiring
+* complements
+xph1 ph1 ph1b vdd vss sg13g2_inv_2
+xph1d ph1d ph1db vdd vss sg13g2_inv_2
+xph2b ph2b ph2 vdd vss sg13g2_inv_2
+xph2db ph2db ph2d vdd vss sg13g2_inv_2
 .ends phasegen

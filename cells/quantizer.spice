@@ -1,5 +1,5 @@
 * single-bit quantizer with retiming
-.subckt quantizer inp inn clk phr d db dout vdd vss
+.subckt quantizer inp inn clk ret q qb d db dout vdd vss
 
 * clock inverter
 * drives the tail and four reset gates
@@ -46,28 +46,33 @@ XMIP2 resetb outp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 XMIN2 resetb outp vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * NAND SR latch
-* minimum devices, the latch drives only the flip-flop and its partner
-XMLP1 q setb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* minimum devices, the latch drives only two buffers, the flip-flop and its partner
+XMLP1 latq setb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * minimum device
-XMLP2 q qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* series pair, minimum too, the latch has nanoseconds to settle
-XMLN1 q setb ls vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLP2 latq latqb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* series pair, minimum too, the latch has most of ph1 to settle
+XMLN1 latq setb ls vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * series pair
-XMLN2 ls qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLN2 ls latqb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * mirror of the set side
-XMLP3 qb resetb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLP3 latqb resetb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * mirror of the set side
-XMLP4 qb q vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLP4 latqb latq vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * mirror of the set side
-XMLN3 qb resetb lr vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLN3 latqb resetb lr vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * mirror of the set side
-XMLN4 lr q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMLN4 lr latq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* retiming at phr
-xretime qr qrn phr q vdd vdd vss sg13g2_dfrbp_1
+* reference select for Cd2
+* buf_1, each drives two switch gates of integ2 (about 5 fF) and its wire
+xbufq q latq vdd vss sg13g2_buf_1
+xbufqb qb latqb vdd vss sg13g2_buf_1
+
+* retiming at the rise of ph2
+xretime qr qrn ret latq vdd vdd vss sg13g2_dfrbp_1
 
 * output buffers
-* buf_2 for the DAC driver gates, the Cd2 switches and the wire, near 200 fF each
+* buf_2 for the DAC driver gates (72 um of gate, near 100 fF) and the wire
 xbufd d qr vdd vss sg13g2_buf_2
 xbufdb db qrn vdd vss sg13g2_buf_2
 * buf_1 for one gate and the output wire
