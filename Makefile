@@ -3,11 +3,12 @@
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS := $(wildcard signoff/*.toml)
-SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# The crossings run stays out of CI until its cost is known.
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(CONFIGS))
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all build test unit signoff clean
+.PHONY: all build test unit signoff crossings overload clean
 
 all: build
 	signoff sim signoff/modulator.toml mean_g8 --corner tt
@@ -37,6 +38,12 @@ test: build unit
 
 signoff: build
 	@for config in $(SIGNOFF_CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+crossings: build
+	signoff run signoff/crossings.toml
+
+overload: build
+	signoff sim signoff/modulator.toml overload --corner tt
 
 clean:
 	rm -rf build
