@@ -1,8 +1,9 @@
 * board around the modulator, shared by the modulator benches
 
-* Simulator settings of every modulator bench. A step longer than about 1 ns across the quiet part of a
-* cycle can end in 'timestep too small', so each bench's tran line sets a maximum step of 0.2 ns
-* (design notes, whole modulator). 1 fF and 1 TOhm on every node give the floating switch nodes a path.
+* Simulator settings of every modulator bench. Without a maximum step, mean512 at ss_cold stops with
+* 'timestep too small' where the latch evaluates after the rise of ph1, so each bench's tran line sets a
+* maximum step of 0.2 ns (design notes, whole modulator). 1 fF and 1 TOhm on every node give the floating
+* switch nodes a path.
 .option cshunt=1e-15 rshunt=1e12
 
 .subckt board vdd vrefp vrefn ibias clk inp inn params: vdiff=0 rsource=100 ramp=0
