@@ -32,11 +32,14 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## Quantizer, DAC, phase generator and input short
 
-- **Phase generator current and simulation cost.** The kit delay cell gives only 0.34 ns at tt, so a retiming phase T/16 after ph1 took 27 such cells, and the generator drew 11.5 uA and most of the modulator's simulation time. phr now comes from an rppd and cap_cmim delay. The 15 kit delay cells of the non-overlap, which still took about 700 of the 865 timepoints of each modulator cycle, gave way to a two-section rppd and cap_cmim ladder sensed by kit inverters.
+- **Phase generator current and simulation cost.** The kit delay cell gives only 0.34 ns at tt, so a retiming phase T/16 after ph1 took 27 such cells, and the generator drew 11.5 uA and most of the modulator's simulation time. phr now comes from an rppd and cap_cmim delay. The 15 kit delay cells of the non-overlap, which still took about 700 of the 865 timepoints of each modulator cycle, gave way to a two-section rppd and cap_cmim ladder sensed by kit inverters. With the DAC retimed at ph2 that ladder and phr are gone.
 - **PMOS StrongARM at a 0.65 V input common mode, ss_cold.** It needed 25.9 ns, because almost no gate drive is left at 1.08 V and -40 C. x2 sits at 0.50 V (0.51 V at ss_cold), where the latch resolves in about 3 ns. A double-tail latch would widen the range.
 - **Quantizer operating point at ss_cold.** Some sizings left the tail floating in reset with the SR latch at its balance point. The sizing that converges without a nodeset was kept.
 - **Sign list in the quant bench.** `compose ... values 1 -1` was read as arithmetic. The elements are set one by one.
 - **Slow ramps in the phase generator and long steps.** With the modulator's step unbounded, 5 us startup runs with a 1 us ramp stopped with 'timestep too small' as an inverter sensed gapslow or rslow, in 3 of 4 runs at tt against none of 4 with the old delay cells. Sensing both ramps with a kit delay cell brought the stops back to the old rate, but with the benches' 0.2 ns maximum step the inverters went through all 6 runs at tt and ss_cold, with 13 switching nodes against 18 and about 3% fewer timepoints, so they stay.
+- **Kit delay cells short at fast and cold.** With the DAC retimed at ph2 the phase generator needs only the non-overlap, from kit cells. At ff, 1.32 V and -40 C the sd3 delay cell gives only 0.26 ns and the sd1 cell 0.09 ns, so no single cell gives the 0.3 ns lag of ph1d and ph2d. The generator uses one chain of four cells with three taps shared by both clock edges (sd3 and sd1 for the lag, two sd3 for the gap), which gives 0.38 ns of lag and 0.56 ns of non-overlap there.
+- **Wrong decision for 0.1 mV at reltol 1e-4.** In the quant bench one decision in eight came out wrong at tt with the latch at 0.50 V, because 1e-4 of a 0.5 V node is 50 uV, the size of each side's input. At reltol 1e-5 every decision is right, so the quant bench sets 1e-5 itself.
+- **x2 common mode still moving at ff_hot in the quant bench.** integ2's switched-capacitor CMFB closes about 27% of the remaining error a cycle at ff_hot, so after 12 cycles x2's common mode still moved by 6.9 mV across four cycles. The common-mode run now lasts 24 cycles and averages cycles 21 to 24, and a spread over 5 mV fails the bench.
 
 ## Whole modulator
 
@@ -44,3 +47,6 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Simulation cost of 4.2 s a cycle against the 0.7 s budget.** mean_g8 at tt, run alone for 64 cycles with `rusage`: 269 s of CPU, about 1200 timepoints a cycle at 2.9 Newton iterations each, of which the matrix factorisation took 16 s and device evaluation nearly all the rest. About three quarters of the timepoints lie at the 0.2 ns floor across the quiet part of the cycle. KLU in place of Sparse 1.3 took the same 270 s. reltol = 1e-3 took 183 s, but together with a 0.4 ns maximum step it stopped at 4.9 us with 'trouble with node vdd', so reltol stays at 1e-4, which the kit notes tie to convergence. A 0.4 ns maximum step at reltol = 1e-4 took 216 s and was not run over a whole bench. Not fixed: the cost stays at about six times the budget.
 - **Modulator benches start from a supply ramp.** A DC operating point of the whole modulator did not converge, because the first integrator has no DC feedback and the latches have balance points. The benches ramp VDD over 1 us, which is how the board powers up as well.
 - **Power bench past its time-out.** The power deck carried the controller's gate netlist (142 kit cells, 37 of them flip-flops), held in reset and clocked, beside the modulator. With the 0.2 ns maximum step it cost more than 50 s of CPU a cycle, and CI's run ended it at its 120-minute time-out before the 128 cycles were done. The power bench is now a command, benches/power.py, that runs two decks at the corner signoff gives: the modulator on its board over 64 cycles after 64 (benches/power_modulator.sp, with the controller's three dout gate inputs as 8.2 fF), and the controller alone, held in reset and clocked from the board's clock with dout toggling at every cycle, over 8 cycles (benches/power_logic.sp). total_uw is their sum. The two share only the supply, the clock and dout. In the CI runs of commits 94c2dde and afbada7 the modulator deck took 9 minutes and the controller deck 6, where the joint deck had not finished in 120, and power_g8 read 81.65 uW (76.30 + 5.36).
+- **Overload bench reported no recovery when the loop had recovered.** After 1.3 FS for 40 cycles even the ideal loop needs about 73 cycles before a 63-bit triangular mean stays within 2% FS, and an 80-cycle window was too short. A plain 64-bit mean also settled one bit off (0.219 against 0.25). The window after the overload is now 100 cycles, and the ideal triangle's own delay is printed beside each recovery.
+- **Controller power deck at ten times the timepoints it needs.** The controller alone runs through without a maximum step, and with none it took 1353 timepoints where the 0.2 ns step took 13266, for 5.27 uW against 5.36 uW at tt. The controller deck now runs without a maximum step.
+- **ota1_offset failed at the crossings with a correct figure.** With nominal devices the offset is only its systematic part (0.4 uV), and signoff read 0.0004 mV as a missing unit prefix. The crossings configuration lists offset_mv under the gain bench's as_printed. No limit changed.
