@@ -107,7 +107,10 @@ Review of the first landing
 
 The schematic modulator that first met every transistor row was read block by block with its benches, one
 transient at tt was plotted, and the cause of the 0.2 ns maximum step was chased on a reduced circuit. R21
-to R23 came from a later reading of the change to retiming at ph2.
+to R23 came from a later reading of the change to retiming at ph2. The runs that cover them are the `signoff run`
+of the modulator configuration in the `.ci/run` of commit fcc556d, the crossings run of commit c2df458, the
+recorded 2 mV runs of the gain bench and the `rusage` runs of mean_g8 in the design notes. The review table
+beside this document gives each result.
 
 .. list-table::
    :header-rows: 1
@@ -214,8 +217,7 @@ Changes to the plan since the review
      - phr comes from an rppd and cap_cmim delay (about 9 ns at tt, 13 ns at ss_cold, 7 ns at ff_hot)
        sensed by a small inverter, instead of a chain of kit delay cells. T/16 took 27 cells at 0.34 ns
        each, which cost 7 uA and most of the modulator's simulation time. The loop keeps c = b/2 for any delay, and a1 = 1/(3 + 2d/T)
-       moves by under 1.5% over the corners, well inside the tuning range. This change has not had a
-       review of its own yet.
+       moves by under 1.5% over the corners, well inside the tuning range. Superseded by C5.
      - minor
      - phasegen, the loop's delay term in the model
      - quant bench (phr_delay_ns, margin_ns) at every corner
@@ -229,7 +231,7 @@ Changes to the plan since the review
      - The non-overlap delays come from a two-section rppd and cap_cmim ladder sensed by kit inverters,
        instead of 15 kit delay cells. The delay cells switched about 60 internal nodes at every clock
        edge, which took most of the modulator's timepoints. The phase gates and drivers are still kit
-       cells. This change has not had a review of its own yet.
+       cells. Superseded by C5.
      - minor
      - phasegen
      - quant bench (nonoverlap_ns, ph1d_lag_ns, margin_ns) at every corner
@@ -239,3 +241,11 @@ Changes to the plan since the review
      - minor
      - mean512, mean_g8, testmode, power, startup
      - the same benches
+   * - C5
+     - The DAC is retimed at the rising edge of ph2 (R12, R14, R22). q and qb, buffered, select Cd2's
+       reference in integ2, so a1 = 0.25 and C1 = 2.60 pF per side with a tuning unit of 237 fF. The phase
+       generator is one chain of four kit delay cells with three taps and kit gates, with no phr and no RC
+       ramp. This change had the review whose findings are R21 to R23.
+     - major
+     - quantizer, integ2, phasegen, cbank, the modulator's top level
+     - quant, stab2, cbank, stab1, gain at every corner and at the crossings, and the modulator benches

@@ -1,20 +1,32 @@
 # Review table
 
-Each finding of the design review (see the design review) is listed with what covers it now and the latest result. Figures come from the schematic (nothing is drawn yet), in the `signoff run` of `.ci/run` on a clean clone of commit afbada7 unless another run is named, with nominal devices unless samples are named.
+Each finding of the design review is listed with what covers it now and its latest result. Figures come from the schematic (nothing is drawn yet), from the `signoff run` in the `.ci/run` of commit fcc556d on a clean clone unless another run is named, with nominal devices unless samples are named. Runs named "signoff sim" were made with `signoff sim signoff/modulator.toml BENCH` on the same circuits while designing, outside CI.
 
 | Id | Covered by | Latest result |
 |---|---|---|
-| R1 | cbank bench at every corner (rc_tune_low, rc_tune_high) | -36.4% and +27.3% at every corner (signoff sim) |
-| R2 | quant bench margin_ns at every corner (project row quant_margin, at least 4 ns) | margin_ns 8.73 / 11.18 / 7.21 ns and phr_delay_ns 9.45 / 13.01 / 7.67 ns (tt / ss_cold / ff_hot) |
-| R3 | gain bench at every corner with 8 mismatch samples (gain_error), and the DAC resistors' own copy of the base switch in rbank | worst 0.158% (tt), 0.360% (ss_cold), 0.192% (ff_hot). The gain bench at ss_cold was run once outside CI with nominal devices while designing (0.097%). The crossing of slow transistors with fast resistors has not been run. |
-| R4 | gain bench with thresholds around x1's closed-loop mean, stab1 dc_gain_db | dc_gain_db 75.8 / 75.2 / 73.8 dB at the operating point (tt / ss_cold / ff_hot). A DC sweep outside CI gave 72.8 / 70.1 / 71.7 dB at the ends of a 0.3 V per-side swing, so the 72 dB budget is missed at the swing ends at ss_cold and ff_hot. |
-| R5 | gain bench with four slopes, and one run with 2 mV added at one OTA1 input (a copy of the deck, not committed) | At tt every code stays within 0.02% of its value without the added offset. At ss_cold codes 5 to 7 stay within 0.01%, but code 0 moves from 0.068% to 0.293%, because the bench's reset disturbance decays more slowly there. Still open in the bench. |
-| R6 | testmode bench: abort mid-count, re-entry, count, exit and normal mean | At every corner the test aborted mid-count shifts nothing out, short is released 1.6 to 1.7 ns after test_en falls, and the re-entered count is 128 of 256 (count_error_pct 0). The normal mean over the 64 cycles after exit is 0.031 / 0.063 / 0.031 against 0.059 / 0.061 / 0.057 expected (tt / ss_cold / ff_hot), within one count of 64. |
-| R7 | stab1 cm_pm_deg at ss_cold, startup at ss_cold | cm_pm_deg 68.8 at ss_cold. startup settles both common modes and toggles dout after 71 cycles at ss_cold (63 at tt, 64 at ff_hot), against 100. |
+| R1 | cbank bench at every corner (rc_tune_low, rc_tune_high) | -36.4% and +27.3% at every corner and at the five crossings, with 237 fF units (C1 = 2.61 pF at tt). |
+| R2 | quant bench, retiming flip-flop now at the rise of ph2 (C5) | The DAC edge no longer follows the latch. margin_ns 75.5 / 72.9 / 76.2 ns (tt / ss_cold / ff_hot). |
+| R3 | gain bench at every corner with 8 mismatch samples (gain_error), the DAC resistors' own copy of the base switch | worst sample 0.132% (tt), 0.256% (ss_cold), 0.162% (ff_hot). Nominal devices at the crossings, slow transistors with fast resistors included: at most 0.153% (`make crossings` on commit c2df458). |
+| R4 | gain bench thresholds around x1's closed-loop mean, stab1 dc_gain_db | see R16 |
+| R5 | gain bench with four slopes, and the 2 mV run of R15 | see R15 |
+| R6 | testmode bench: abort mid-count, re-entry, count, exit and normal mean | At every corner the test aborted mid-count shifts nothing out, short is released 1.57 to 1.69 ns after test_en falls, and the re-entered count is 128 (tt) or 129 (ss_cold, ff_hot) of 256. The normal mean over the 64 cycles after exit is 0.0625 / 0.0625 / 0.031 against 0.059 / 0.061 / 0.057 expected (tt / ss_cold / ff_hot), within one count of 64. |
+| R7 | stab1 cm_pm_deg at ss_cold, startup at ss_cold | cm_pm_deg 67.5 at ss_cold, startup 74 cycles at ss_cold. The thinnest common-mode margin is 57.6 degrees at ff_hot_low (crossings run), above the 55 degree limit and below the 60 degree budget. |
 | R8 | model x1_peak, x2_peak | not built (the model comes later). Ci2 is 7 units in integ2. |
-| R9 | stab2 in both phases, settle2 | pm_ota2 81.6 / 86.7 / 78.6 degrees (tt / ss_cold / ff_hot), worse phase ph2. settle2 at tt (an earlier `signoff sim` run, because `signoff run` skips settle2 as no row uses it): step errors -0.36% and -0.27%, linear settling error -0.13% and -0.25%. |
-| R10 | measured cost per cycle in the README, CI's run time | 4.2 s of CPU per cycle at tt (mean_g8 alone over 64 cycles with `rusage`, outside CI), 4.0 s over its 576 cycles in the CI run, six times the 0.7 s budget, reported in the README. The CI run took 57 minutes on eight cores; testmode, the longest bench, took 51 to 52 minutes. Not met: the cost stays over budget (design notes). |
+| R9 | stab2 in both phases, settle2 | pm_ota2 81.6 / 86.7 / 78.6 degrees, worse phase ph2. settle2 at tt (signoff sim, because `signoff run` skips benches that no row uses): step errors -0.36% and -0.27%. |
+| R10 | measured cost per cycle in the README, CI's run time | see R12 |
 | R11 | model_agreement | not built (the model comes later) |
+| R12 | rusage on mean_g8 over 64 cycles at tt, run alone; mean512 at ss_cold without a maximum step | Not met. 4.11 s a cycle with the 0.2 ns step the benches keep (3.48 s before the change) and 2.12 s without it, against 1.4 s. Without the step mean512 at ss_cold stops after 90 cycles, and a 0.3 to 1 ns step, a damped 1 nF supply capacitor and reltol = 1e-3 each stopped too (design notes). Listed as simulation_cost. CI took 63 minutes. |
+| R13 | quant bench at integ2's common mode at each corner | x2 common mode taken from integ2 in the same deck: 0.503 / 0.515 / 0.488 V (tt / ss_cold / ff_hot, signoff sim). |
+| R14 | quant and stab2 at the crossings | kit cells only in the phase generator. quant_margin at least 72.9 ns and pm_ota2 at least 76.6 degrees at the five crossings (crossings run). |
+| R15 | gain bench with and without 2 mV at one OTA1 input (`--at vos_test=2m`) | No code moved by more than 0.0035% at tt, ss_cold and ff_hot (signoff sim on the merged first integrator, nominal devices). The bench now holds OTA1 in a servo loop until the ramps, so its offset no longer disturbs the slopes. |
+| R16 | stab1 dc_gain_db over a 0.3 V swing per side, beside gain_error | dc_gain_db 72.5 / 69.9 / 71.7 dB over the swing (tt / ss_cold / ff_hot), below the 72 dB budget at ss_cold and ff_hot. gain_error stays under 0.6% at every corner, so OTA1's gain was not raised. |
+| R17 | the model rows | not built (the model comes later) |
+| R18 | mean512, mean_g8, testmode, startup and overload sample at kT + T/2 | In each deck saving starts at T/2, so the once-a-cycle grid falls on the clock's rising edge. mean_g1 and function_tt as in the README. |
+| R19 | reading | The review table, the design notes and the design review are in doc/. |
+| R20 | model sndr_db | not built (the model comes later) |
+| R21 | rusage on mean_g8, mean512 at ss_cold | as R12. The phase generator holds four kit delay cells, the fewest that give 0.3 ns of lag and 0.5 ns of non-overlap at ff, 1.32 V and -40 C. |
+| R22 | quant margin_ns to the fall of ph1, q as it reaches integ2 | as R2 |
+| R23 | model bench | not built (the model comes later) |
 | S1 | logic bench with a DC reading | dc_read is in rtl/testctl.sv. The logic bench is not built yet, so no run covers it. |
-| S2 | project row ota1_offset on gain.offset_mv, 8 samples at every corner | worst sample 1.42 mV (tt), 1.36 mV (ss_cold), 1.42 mV (ff_hot), against 3 mV. The row names all three corners and judged every sample at each in the CI run of afbada7 (in the run before, of 94c2dde, it named no corners and judged the tt samples only). The row holds every sample to 3 mV, which with 8 samples is not a 3-sigma bound. |
+| S2 | project row ota1_offset, 8 samples at every corner | worst sample 1.41 / 1.36 / 1.41 mV against 3 mV. With 8 samples this is not a 3-sigma bound. |
 | S3 | gain bench thresholds mirrored about differential zero for the reversed input | in the bench. gain_error as under R3. |
