@@ -229,14 +229,13 @@ if inside < 900
   let okall = 0
   echo "dc sweep: only $&inside points inside the swing"
 end
-let gainop = gainmin
-echo "dc gain over the swing: $&gainswing dB, $&gainop dB at the operating point, output common mode $cmv V"
+echo "dc gain over the swing: $&gainswing dB, $&gainmin dB at the operating point, output common mode $cmv V"
 
 if okall = 1
   echo "pm_deg = $&pmdm"
   echo "cm_pm_deg = $&pmcm"
   echo "dc_gain_db = $&gainswing"
-  echo "dc_gain_op_db = $&gainop"
+  echo "dc_gain_op_db = $&gainmin"
 end
 .endc
 .end
