@@ -117,63 +117,64 @@ let level = level + small_g1 * ($before_level - $after_level) + gain8 * ($g8_lev
 * segment's level, for its last 16 cycles at least. The same triangle over the ideal means gives the
 * filter's own delay, printed beside it.
 
-* overload segment, from the first triangle clear of the start of the record (it still holds overload bits)
-let first = 62
-let last = small_cycle
-let expected = $after_level
-let lastbad = first - 1
-let lastfilter = first - 1
-let k = first
-while k <= last
-  let sum = 0
-  let ideal = 0
-  let j = k - 31
-  while j <= k
-    let sum = sum + mean(bits[j - 31, j])
-    let ideal = ideal + mean(level[j - 31, j])
-    let j = j + 1
-  end
-  if abs(sum / 32 - expected) ge 0.02
-    let lastbad = k
-  end
-  if abs(ideal / 32 - expected) ge 0.02
-    let lastfilter = k
-  end
-  let k = k + 1
-end
-let overload_ok = lastbad le last - 16
-let overload_cycles = lastbad + 1 - return_cycle
-let overload_filter = lastfilter + 1 - return_cycle
-let overload_final = sum / 32
+* Segments: 0 after the overload, from the first triangle clear of the start of the record (it still holds
+* overload bits), and 1 after the gain change
+let seg_first = vector(2)
+let seg_last = vector(2)
+let seg_level = vector(2)
+let seg_edge = vector(2)
+let seg_first[0] = 62
+let seg_last[0] = small_cycle
+let seg_level[0] = $after_level
+let seg_edge[0] = return_cycle
+let seg_first[1] = change_cycle + 1
+let seg_last[1] = run_end
+let seg_level[1] = $g8_level
+let seg_edge[1] = change_cycle
+let seg_ok = vector(2)
+let seg_cycles = vector(2)
+let seg_filter = vector(2)
+let seg_final = vector(2)
 
-* gain-change segment
-let first = change_cycle + 1
-let last = run_end
-let expected = $g8_level
-let lastbad = first - 1
-let lastfilter = first - 1
-let k = first
-while k <= last
-  let sum = 0
-  let ideal = 0
-  let j = k - 31
-  while j <= k
-    let sum = sum + mean(bits[j - 31, j])
-    let ideal = ideal + mean(level[j - 31, j])
-    let j = j + 1
+let s = 0
+while s < 2
+  let first = seg_first[s]
+  let last = seg_last[s]
+  let expected = seg_level[s]
+  let lastbad = first - 1
+  let lastfilter = first - 1
+  let k = first
+  while k <= last
+    let sum = 0
+    let ideal = 0
+    let j = k - 31
+    while j <= k
+      let sum = sum + mean(bits[j - 31, j])
+      let ideal = ideal + mean(level[j - 31, j])
+      let j = j + 1
+    end
+    if abs(sum / 32 - expected) ge 0.02
+      let lastbad = k
+    end
+    if abs(ideal / 32 - expected) ge 0.02
+      let lastfilter = k
+    end
+    let k = k + 1
   end
-  if abs(sum / 32 - expected) ge 0.02
-    let lastbad = k
-  end
-  if abs(ideal / 32 - expected) ge 0.02
-    let lastfilter = k
-  end
-  let k = k + 1
+  let seg_ok[s] = lastbad le last - 16
+  let seg_cycles[s] = lastbad + 1 - seg_edge[s]
+  let seg_filter[s] = lastfilter + 1 - seg_edge[s]
+  let seg_final[s] = sum / 32
+  let s = s + 1
 end
-let gain_ok = lastbad le last - 16
-let gain_cycles = lastbad + 1 - change_cycle
-let gain_filter = lastfilter + 1 - change_cycle
-let gain_final = sum / 32
+let overload_ok = seg_ok[0]
+let overload_cycles = seg_cycles[0]
+let overload_filter = seg_filter[0]
+let overload_final = seg_final[0]
+let gain_ok = seg_ok[1]
+let gain_cycles = seg_cycles[1]
+let gain_filter = seg_filter[1]
+let gain_final = seg_final[1]
 
 echo "overload_expected = $after_level"
 echo "overload_final_mean = $&overload_final"
