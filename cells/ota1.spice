@@ -34,8 +34,27 @@ XCCN d1n zn cap_cmim w=22u l=22u  ; matches XCCP
 XRZN zn outn vss rppd w=1e-6 l=85e-6 b=0 m=1  ; matches XRZP
 
 * common-mode sense
-XRSP outp cms vss rppd w=0.5e-6 l=1966e-6 b=0 m=1  ; 1 MOhm, keeps the output-stage gain
-XRSN outn cms vss rppd w=0.5e-6 l=1966e-6 b=0 m=1  ; matches XRSP
+* 1 MOhm each side as ten units of the divider's 100 kOhm, so both sides interleave in one straight array
+XRSP1 outp rsp1 vss rppd w=0.5e-6 l=196.6e-6 b=0 m=1  ; 1 MOhm in all, keeps the output-stage gain
+XRSP2 rsp1 rsp2 vss rppd w=0.5e-6 l=196.6e-6 b=0 m=1
+XRSP3 rsp2 rsp3 vss rppd w=0.5e-6 l=196.6e-6 b=0 m=1
+XRSP4 rsp3 rsp4 vss rppd w=0.5e-6 l=196.6e-6 b=0 m=1
+XRSP5 rsp4 rsp5 vss rppd w=0.5e-6 l=196.6e-6 b=0 m=1
+XRSP6 rsp5 rsp6 vss rppd w=0.5e-6 l=196.6e-6 b=0 m=1
+XRSP7 rsp6 rsp7 vss rppd w=0.5e-6 l=196.6e-6 b=0 m=1
+XRSP8 rsp7 rsp8 vss rppd w=0.5e-6 l=196.6e-6 b=0 m=1
+XRSP9 rsp8 rsp9 vss rppd w=0.5e-6 l=196.6e-6 b=0 m=1
+XRSP10 rsp9 cms vss rppd w=0.5e-6 l=196.6e-6 b=0 m=1
+XRSN1 outn rsn1 vss rppd w=0.5e-6 l=196.6e-6 b=0 m=1  ; matches XRSP
+XRSN2 rsn1 rsn2 vss rppd w=0.5e-6 l=196.6e-6 b=0 m=1
+XRSN3 rsn2 rsn3 vss rppd w=0.5e-6 l=196.6e-6 b=0 m=1
+XRSN4 rsn3 rsn4 vss rppd w=0.5e-6 l=196.6e-6 b=0 m=1
+XRSN5 rsn4 rsn5 vss rppd w=0.5e-6 l=196.6e-6 b=0 m=1
+XRSN6 rsn5 rsn6 vss rppd w=0.5e-6 l=196.6e-6 b=0 m=1
+XRSN7 rsn6 rsn7 vss rppd w=0.5e-6 l=196.6e-6 b=0 m=1
+XRSN8 rsn7 rsn8 vss rppd w=0.5e-6 l=196.6e-6 b=0 m=1
+XRSN9 rsn8 rsn9 vss rppd w=0.5e-6 l=196.6e-6 b=0 m=1
+XRSN10 rsn9 cms vss rppd w=0.5e-6 l=196.6e-6 b=0 m=1
 XCSP outp cms cap_cmim w=11.5u l=11.5u  ; 0.2 pF bypass, well above the error-pair gate
 XCSN outn cms cap_cmim w=11.5u l=11.5u  ; matches XCSP
 
