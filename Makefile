@@ -7,10 +7,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(CONFIGS))
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
 
-.PHONY: all build test unit signoff crossings overload clean
+.PHONY: all build layout layout-png test unit signoff crossings overload clean
 
-all: build
+all: build layout
 	signoff sim signoff/modulator.toml mean_g8 --corner tt
 
 build: build/testctl.spice build/testctl_cosim.vvp
@@ -27,6 +28,15 @@ build/testctl_cosim.vvp: rtl/testctl.sv benches/testctl_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -s testctl_cosim -o $@ rtl/testctl.sv benches/testctl_cosim.sv
 
+layout: build/layout/integ1.gds
+
+build/layout/integ1.gds: layout/integ1.py layout/ota1.py layout/rbank.py layout/cbank.py layout/kit.py
+	LAYOUT_OUT=$@ $(KLAYOUT) -r layout/integ1.py
+
+# The PNG in doc/ is generated from the GDS and committed; the GDS is not.
+layout-png: build/layout/integ1.gds
+	$(KLAYOUT) -r scripts/layout_png.py -rd gds=$< -rd png=doc/integ1_layout.png
+
 $(PYTHON):
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet pytest numpy
@@ -36,13 +46,13 @@ unit: $(PYTHON)
 
 test: build unit
 
-signoff: build
+signoff: build layout
 	@for config in $(SIGNOFF_CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-crossings: build
+crossings: build layout
 	signoff run signoff/crossings.toml
 
-overload: build
+overload: build layout
 	signoff sim signoff/modulator.toml overload --corner tt
 
 clean:

@@ -8,9 +8,4 @@ Xamp vgp vgn x1p x1n ibn vdd vss ota1
 Xres inp inn dacp dacn vgp vgn g0 g1 g2 vdd vss rbank
 Xcapp vgp x1n t0 t1 t2 vdd vss cbank
 Xcapn vgn x1p t0 t1 t2 vdd vss cbank
-
-* wire load, removed once drawn
-Cwgp vgp vss 20f
-* wire load, removed once drawn
-Cwgn vgn vss 20f
 .ends integ1

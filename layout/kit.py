@@ -83,10 +83,14 @@ def pins(cell):
     return PINS[cell.name]
 
 
-def label_pins(cell):
-    """Pin shapes and labels on every recorded port of the top cell."""
+def label_pins(cell, order=None):
+    """Pin shapes and labels on every recorded port of the top cell, in the given order of nets."""
     layout = cell.layout()
-    for net, (name, box) in PINS[cell.name].items():
+    ports = PINS[cell.name]
+    if order is not None and sorted(order) != sorted(ports):
+        raise ValueError(f"ports {sorted(ports)} differ from the order given, {sorted(order)}")
+    for net in order or list(ports):
+        name, box = ports[net]
         cell.shapes(layer(layout, name, PIN)).insert(box)
         cell.shapes(layer(layout, name, TEXT)).insert(pya.DText(net, pya.DTrans(box.center().x, box.center().y)))
 
