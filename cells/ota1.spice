@@ -11,20 +11,20 @@ XMPC ncb pb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 XMNCB ncb ncb vss vss sg13_lv_nmos w=0.8u l=8u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u  ; narrow long diode, sets about 0.15 V across the load below the cascode
 
 * input stage
-XMPT tail pb vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; 8 uA tail
-XMP1 d1p inp tail tail sg13_lv_pmos w=80u l=2u ng=16 as=27.2p ad=27.2p ps=160.68u pd=160.68u  ; weak inversion for gm, large area for flicker
-XMP2 d1n inn tail tail sg13_lv_pmos w=80u l=2u ng=16 as=27.2p ad=27.2p ps=160.68u pd=160.68u  ; matches XMP1
-XMC3 d1p ncb s1p vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.72p ad=2.72p ps=17.36u pd=17.36u  ; cascode, wide for a low saturation voltage at ff_hot
-XMC4 d1n ncb s1n vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.72p ad=2.72p ps=17.36u pd=17.36u  ; matches XMC3
-XMF3 s1p ibn vss vss sg13_lv_nmos w=12u l=4u ng=4 as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; fixed 3 uA of the 4 uA load, large area for flicker
-XMF4 s1n ibn vss vss sg13_lv_nmos w=12u l=4u ng=4 as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; matches XMF3
+XMPT tail pb vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; 8 uA tail
+XMP1 d1p inp tail tail sg13_lv_pmos w=80u l=2u ng=4 as=27.2p ad=27.2p ps=160.68u pd=160.68u  ; weak inversion for gm, large area for flicker
+XMP2 d1n inn tail tail sg13_lv_pmos w=80u l=2u ng=4 as=27.2p ad=27.2p ps=160.68u pd=160.68u  ; matches XMP1
+XMC3 d1p ncb s1p vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; cascode, wide for a low saturation voltage at ff_hot
+XMC4 d1n ncb s1n vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; matches XMC3
+XMF3 s1p ibn vss vss sg13_lv_nmos w=12u l=4u ng=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; fixed 3 uA of the 4 uA load, large area for flicker
+XMF4 s1n ibn vss vss sg13_lv_nmos w=12u l=4u ng=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; matches XMF3
 XMN3 s1p cmc vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; controlled 1 uA, copy of the CMFB diode
 XMN4 s1n cmc vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; matches XMN3
 
 * output stage
-XMP5 outp pb vdd vdd sg13_lv_pmos w=24u l=1u ng=12 as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; 12 uA
+XMP5 outp pb vdd vdd sg13_lv_pmos w=24u l=1u ng=2 as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; 12 uA
 XMN5 outp d1p vss vss sg13_lv_nmos w=6u l=2u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; sets stage 1 near 0.4 V for cascode headroom
-XMP6 outn pb vdd vdd sg13_lv_pmos w=24u l=1u ng=12 as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; matches XMP5
+XMP6 outn pb vdd vdd sg13_lv_pmos w=24u l=1u ng=2 as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; matches XMP5
 XMN6 outn d1n vss vss sg13_lv_nmos w=6u l=2u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; matches XMN5
 
 * Miller compensation
@@ -74,8 +74,8 @@ XRB5 rb4 vss vss rppd w=0.5e-6 l=196.6e-6 b=0 m=1
 
 * error pair, PMOS so that it keeps headroom at 1.08 V
 XMPET etail pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 2 uA, half the common-mode loop gain for phase margin
-XMPE1 cmc cmg etail etail sg13_lv_pmos w=8u l=0.5u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; short to keep its gate light against the sense capacitors
-XMPE2 cmr vref etail etail sg13_lv_pmos w=8u l=0.5u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; matches XMPE1
+XMPE1 cmc cmg etail etail sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; short to keep its gate light against the sense capacitors
+XMPE2 cmr vref etail etail sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; matches XMPE1
 XMND1 cmc cmc vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 1 uA diode feeding the controlled loads
 XMND2 cmr cmr vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; balances XMND1
 .ends ota1_split
