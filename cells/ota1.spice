@@ -16,8 +16,8 @@ XMP1 d1p inp tail tail sg13_lv_pmos w=80u l=2u ng=4 as=27.2p ad=27.2p ps=160.68u
 XMP2 d1n inn tail tail sg13_lv_pmos w=80u l=2u ng=4 as=27.2p ad=27.2p ps=160.68u pd=160.68u  ; matches XMP1
 XMC3 d1p ncb s1p vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; cascode, wide for a low saturation voltage at ff_hot
 XMC4 d1n ncb s1n vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; matches XMC3
-XMF3 s1p ibn vss vss sg13_lv_nmos w=12u l=4u ng=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; fixed 3 uA of the 4 uA load, large area for flicker
-XMF4 s1n ibn vss vss sg13_lv_nmos w=12u l=4u ng=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; matches XMF3
+XMF3 s1p ibn vss vss sg13_lv_nmos w=12u l=4u ng=4 as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; fixed 3 uA of the 4 uA load, large area for flicker
+XMF4 s1n ibn vss vss sg13_lv_nmos w=12u l=4u ng=4 as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; matches XMF3
 XMN3 s1p cmc vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; controlled 1 uA, copy of the CMFB diode
 XMN4 s1n cmc vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; matches XMN3
 

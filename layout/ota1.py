@@ -134,14 +134,14 @@ def draw(layout):
 
     # NMOS bias and loads, gates on ibn, tops aligned
     tap_rail(cell, "ptap1", "vss", 1.2, 117.0, 1.5)
-    a = row(cell, "nmos", (("MNB", 4, 4, 2), ("MNM", 3.2, 4, 2), ("MF3a", 6, 4, 1), ("MF4a", 6, 4, 1),
-                           ("MF4b", 6, 4, 1), ("MF3b", 6, 4, 1)), 3.2, 0.6, top=8.8)
+    a = row(cell, "nmos", (("MNB", 4, 4, 2), ("MNM", 3.2, 4, 2), ("MF3a", 3, 4, 2), ("MF4a", 3, 4, 2),
+                           ("MF4b", 3, 4, 2), ("MF3b", 3, 4, 2)), 3.2, 0.6, top=7.3)
     for device in a.values():
         y_ibn = device.gate("ibn", x2=device.right + 0.6 + 0.34)
         for i in even(device):
             device.strip(i, "vss", 2.5)
     a["MNB"].diode(1, "ibn")
-    y_a = 6.3
+    y_a = 5.8
     a["MNM"].rail([1], "pb", 0, y=y_a)
     a["MF3a"].rail([1], "s1p", 0, y=y_a)
     a["MF3b"].rail([1], "s1p", 0, y=y_a)
@@ -248,7 +248,7 @@ def draw(layout):
     up(cell, "s1p", a["MF3b"].strips[1], y_a, 9.0)
     up(cell, "s1p", 13.0, y_hi, 9.0)
     up(cell, "s1p", 35.0, y_lo, 9.0)
-    up(cell, "s1n", a["MF4b"].strips[1], y_a, 9.6)
+    up(cell, "s1n", 38.0, y_a, 9.6)
     up(cell, "s1n", 24.0, y_hi, 9.6)
     up(cell, "s1n", 42.64, y_lo, 9.6)
 
