@@ -46,8 +46,18 @@ unit: $(PYTHON)
 
 test: build unit
 
+# The configurations run side by side, each log printed whole when both are done.
 signoff: build layout
-	@for config in $(SIGNOFF_CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@rm -f build/signoff-*.log build/signoff-*.status
+	@for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status ) & \
+	done; wait
+	@failed=0; for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/signoff-$$name.log; \
+		[ "$$(cat build/signoff-$$name.status)" = 0 ] || failed=1; \
+	done; exit $$failed
 
 crossings: build layout
 	signoff run signoff/crossings.toml
