@@ -247,10 +247,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = kit.new_layout()
-    block = draw(layout)
-    kit.label_pins(block)
-    print(kit.write(block, "cbank2"))
-    print("size %.2f x %.2f um" % (WIDTH, HEIGHT))
-    for net, (layer, box) in kit.pins(block).items():
-        print(net, layer, box)
+    kit.standalone(draw, "cbank2")

@@ -101,3 +101,13 @@ def write(cell, name):
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     cell.layout().write(path)
     return path
+
+
+def standalone(draw, name):
+    """Draw one block on its own, label its ports and write build/layout/NAME.gds, for its own DRC and LVS."""
+    layout = new_layout()
+    block = draw(layout)
+    label_pins(block)
+    print(write(block, name))
+    for net, (metal, box) in pins(block).items():
+        print(net, metal, box)

@@ -408,12 +408,5 @@ def draw(layout):
     return cell
 
 
-def main():
-    layout = kit.new_layout()
-    cell = draw(layout)
-    kit.label_pins(cell)
-    kit.write(cell, "ota1")
-
-
 if __name__ == "__main__":
-    main()
+    kit.standalone(draw, "ota1")

@@ -238,7 +238,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = kit.new_layout()
-    rbank = draw(layout)
-    kit.label_pins(rbank)
-    print(kit.write(rbank, "rbank"))
+    kit.standalone(draw, "rbank")
