@@ -155,7 +155,7 @@ beside this document gives each result.
      - minor
      - stab1 prints dc gain over the swing at every corner beside gain_error. OTA1's gain is raised if
        gain_error at any corner passes 0.6%.
-     - stab1 dc_gain_db, gain_error
+     - stab1 dc_gain_db, gain_error on the extracted integ1
    * - R17
      - OTA1's .noise estimate is 57 nV/rtHz against the 45 nV/rtHz budget, which leaves about 5 dB over the
        SNDR and DR limits before the loop's other losses.

@@ -17,31 +17,33 @@ drystone-baseband is a second-order hybrid continuous-time/discrete-time sigma-d
 
 ## Results
 
-The figures below come from the schematic (nothing is drawn yet), at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives). They are from `signoff run signoff/modulator.toml` in the `.ci/run` of commit fcc556d on a clean clone with an empty HOME (63 minutes in all on this machine's eight cores, verdict SIGNOFF OPEN). Mismatch rows use 8 fixed seeds. signoff/pending lists every row that is not met or not built, with its reason.
+integ1 (OTA1, the resistor bank and both tuning banks) is drawn, and the benches that instantiate it simulate its Magic-extracted netlist with the rest of the modulator as schematic: gain_error, ota1_offset, mean_g1, function_tt, test_count, startup and power_g8. stab1 and cbank build their circuits from integ1's schematic pieces (stab1 needs OTA1's common-mode loop opened, which the drawn cell does not bring out), so pm_ota1, pm_ota1_cm and the tuning rows are schematic figures, as are the rows of the other blocks. The figures are at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives). They are from `make signoff` in the `.ci/run` of commit 6bbf0c4 on a clean clone with an empty HOME (97 minutes in all on this machine's eight cores; verdicts SIGNOFF PASS for integ1 and SIGNOFF OPEN for the modulator, with the planted Miller fault and the layout fault both caught). signoff labels the modulator's extracted rows 'met on the schematic', because its other cells are not drawn; their decks hold integ1 as Magic extracted it. In that run signoff noted that the operating points of the gain, mean512 and startup benches converged only through ngspice's transient fallback. Mismatch rows use 8 fixed seeds. signoff/pending lists every row that is not met or not built, with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| function_tt: mean at G = 8, 0.25 FS, 512 cycles | 2% FS | 0.067% | | | schematic |
-| mean_g1: mean at G = 1, 0.25 FS, 512 cycles | 2% FS | 0.0051% | 0.0055% | 0.0048% | schematic |
-| gain_error: worst gain code, 8 samples | 1% | 0.132% | 0.256% | 0.162% | schematic |
-| pm_ota1 | 55 deg | 68.6 | 69.1 | 62.2 | schematic |
-| pm_ota1_cm | 55 deg | 63.9 | 67.5 | 58.9 | schematic |
+| function_tt: mean at G = 8, 0.25 FS, 512 cycles | 2% FS | 0.32% (one bit of 512) | | | integ1 extracted |
+| mean_g1: mean at G = 1, 0.25 FS, 512 cycles | 2% FS | 0.0059% | 0.0059% | 0.0053% | integ1 extracted |
+| gain_error: worst gain code, 8 samples | 1% | 0.166% | 0.198% | 0.229% | integ1 extracted |
+| gain_error, integ1 alone, nominal devices (signoff/integ1.toml) | 1% | 0.065% | 0.062% | 0.124% | integ1 extracted |
+| pm_ota1 | 55 deg | 69.9 | 73.1 | 62.7 | schematic |
+| pm_ota1_cm | 55 deg | 62.5 | 67.3 | 56.5 | schematic |
 | pm_ota2, worse phase | 55 deg | 81.6 | 86.7 | 78.6 | schematic |
-| test_count: 256-cycle shorted count | 1% FS | 0 (128 of 256) | 0.39% (129 of 256) | 0.39% (129 of 256) | schematic |
-| power_g8: modulator + controller held in reset | 120 uW | 79.0 (73.73 + 5.27) uW | | | schematic |
-| startup | 100 cycles | 62 | 74 | 62 | schematic |
+| test_count: 256-cycle shorted count | 1% FS | 0 (128 of 256) | 0 (128 of 256) | 0.39% (127 of 256) | integ1 extracted |
+| power_g8: modulator + controller held in reset | 120 uW | 75.6 (70.37 + 5.27) uW | | | integ1 extracted |
+| startup | 100 cycles | 63 | 72 | 62 | integ1 extracted |
 | rc_tune_low / rc_tune_high | -25% / +25% | -36.4% / +27.3% | -36.4% / +27.3% | -36.4% / +27.3% | schematic |
-| ota1_offset (project row), 8 samples | 3 mV | 1.41 mV | 1.36 mV | 1.41 mV | schematic |
+| ota1_offset (project row), 8 samples | 3 mV | 1.50 mV | 1.46 mV | 1.49 mV | integ1 extracted |
 | quant_margin (project row): q settled ahead of the fall of ph1 | 4 ns | 75.5 ns | 72.9 ns | 76.2 ns | schematic |
+| integ1 drawn area (integ1.area_um2), DRC and LVS | | 97338 um2 (351.4 x 276.2 um), DRC clean, LVS match | | | layout |
 | sndr_g1, dr, sfdr_g1, model_agreement | | not built | | | model |
 | logic_bench, reset_test, flow rows | | not built | | | logic |
 
-The block benches were also run once at the crossings of the specification's ranges, outside CI (`make crossings`, signoff/crossings.toml, `signoff run` on commit c2df458 held to three cores, 23 minutes of bench time, verdict SIGNOFF PASS). The five crossings are ss at 1.08 V and 85 C with slow passives (ss_hot_low), ff at 1.08 V and 85 C with fast passives (ff_hot_low), ff at 1.32 V and -40 C with fast passives (ff_cold), ss at 1.08 V and -40 C with fast passives (ss_cold_fastpass) and ff at 1.32 V and 85 C with slow passives (ff_hot_slowpass). Every row held at every crossing, on the schematic with nominal devices.
+The block benches were also run once at the crossings of the specification's ranges, outside CI (`make crossings`, signoff/crossings.toml, `signoff run` on commit c2df458 held to three cores, 23 minutes of bench time, verdict SIGNOFF PASS). The five crossings are ss at 1.08 V and 85 C with slow passives (ss_hot_low), ff at 1.08 V and 85 C with fast passives (ff_hot_low), ff at 1.32 V and -40 C with fast passives (ff_cold), ss at 1.08 V and -40 C with fast passives (ss_cold_fastpass) and ff at 1.32 V and 85 C with slow passives (ff_hot_slowpass). Every row held at every crossing, on the schematic with nominal devices. After OTA1 was given fewer, wider fingers for its layout, stab1 was run again at the five crossings (`signoff sim signoff/crossings.toml stab1 --corner C` on the circuit of commit 6bbf0c4), and its two rows below come from those runs. The other rows were not run again at the crossings.
 
 | Row | ss_hot_low | ff_hot_low | ff_cold | ss_cold_fastpass | ff_hot_slowpass |
 |---|---|---|---|---|---|
-| pm_ota1 (deg) | 71.8 | 62.3 | 61.5 | 65.8 | 70.8 |
-| pm_ota1_cm (deg) | 63.3 | 57.6 | 66.1 | 61.7 | 65.0 |
+| pm_ota1 (deg) | 72.5 | 62.6 | 64.7 | 67.3 | 72.2 |
+| pm_ota1_cm (deg) | 62.3 | 55.8 | 63.3 | 60.6 | 63.6 |
 | pm_ota2 (deg) | 77.8 | 76.6 | 86.3 | 80.9 | 82.8 |
 | quant_margin (ns) | 73.7 | 75.4 | 76.4 | 72.9 | 76.2 |
 | rc_tune_low / rc_tune_high (%) | -36.4 / 27.3 | -36.4 / 27.3 | -36.4 / 27.3 | -36.4 / 27.3 | -36.4 / 27.3 |
@@ -50,13 +52,40 @@ The block benches were also run once at the crossings of the specification's ran
 
 The phase generator gives 0.56 ns of non-overlap and 0.38 ns of lag of ph1d and ph2d at ff_cold, against 0.5 and 0.3 ns in the timing budget.
 
+### Layout of integ1
+
+integ1 is drawn: ota1, the resistor bank with its switches and DAC resistors, and both tuning banks. `make layout` runs layout/integ1.py in KLayout, which places the kit's PCells (library SG13_dev) one at a time and draws its own wires. It writes build/layout/integ1.gds, which is not committed. The three blocks sit side by side, each in its own file under layout/: rbank (74.6 x 249.7 um), ota1 (119.0 x 207.5 um) and both tuning banks in one cell (129.8 x 103.6 um). integ1 joins them across on Metal3 and along on Metal4, and its supply rails run below them. The virtual grounds reach the tuning banks over the top of ota1. integ1 measures 351.4 x 276.2 um, and its drawn area is 97338 um2 (signoff's integ1.area_um2).
+
+| Matched group | Pattern |
+|---|---|
+| Input and DAC resistors, both sides | One row of 34 rppd units (1 x 233.2 um, 2 um pitch), two dummies at each end. Every positive unit has its negative twin at the mirror position; the base, g0 and DAC resistors of each side have their centroid at the centre, g1 half a pitch off, g2 is the centre pair |
+| Tuning banks, both sides | 9 x 6 cmim units: the 28 active units in a 7 x 4 checkerboard of the two sides inside a ring of dummies; each P unit is the image of its N unit through the centre |
+| OTA1 input pair | Eight single-finger 20 um PCells in one row, ABBABAAB, in one NWell tied to the tail |
+| OTA1 loads XMF3/XMF4 | ABBA |
+| Sense and divider resistors | One row of 34 units (0.5 x 196.6 um): dummy, (XRSP XRSN XRSN XRSP) x 5, the 12 divider units, dummy |
+
+The picture below is made from the GDS by `make layout-png` (scripts/layout_png.py), and is committed.
+
+![integ1 layout](doc/integ1_layout.png)
+
 ### Overload and gain changes
 
 `make overload` runs the modulator at G = 1 with 1.3 FS for 40 cycles and then back at 0.25 FS, and later changes the gain code from 0 to 7 at 18.75 mV through the board's 1 kOhm pins. At tt (`signoff sim signoff/modulator.toml overload --corner tt` on commit c2df458, schematic) the 63-bit triangular mean of the bitstream was back within 2% FS and stayed there 76 cycles after the input returned, of which 57 cycles are the filter's own delay, so the loop itself needs about 19 cycles. After the gain change it took 53 cycles, of which 50 are the filter's. During the overload x1 reached 0.98 V and x2 1.10 V differential, and OTA1's outputs sat at their rails. The run was not repeated at the other corners.
 
 ### Simulation cost
 
-The cost of a modulator cycle is measured on mean_g8 at tt over 64 cycles, run alone with ngspice's `rusage` on a copy of the deck that signoff writes, shortened to 10 us (outside CI). Before the DAC was retimed at ph2 (commit 43f252f), it took 76818 timepoints, 223583 Newton iterations and 222.8 s of CPU, 3.48 s a cycle. The circuit of commit fcc556d, with the 0.2 ns maximum step that its benches keep, takes 76867 timepoints, 214371 iterations and 263.0 s, 4.11 s a cycle, because the kit delay cells, the retiming flip-flop and the q buffers add devices that every iteration evaluates. Without the maximum step it takes 32199 timepoints, 121067 iterations and 135.8 s, 2.12 s a cycle, but mean512 at ss_cold then stops with 'timestep too small' after 90 cycles. Three further attempts (a 0.3 to 1 ns maximum step, a damped 1 nF decoupling capacitor on the supply, reltol = 1e-3) each stopped too (design notes, whole modulator). The budget of 1.4 s a cycle is therefore missed, and the best figure that runs every bench through is 4.11 s a cycle. signoff/pending lists it as simulation_cost. In CI's run named above, with eight simulations sharing the machine's eight cores, the whole run took 63 minutes.
+The cost of a modulator cycle is measured on mean_g8 at tt over 64 cycles, run alone with ngspice's `rusage` on a copy of the deck that signoff writes, shortened to 10 us (outside CI).
+
+| Circuit | Maximum step | Timepoints | Iterations | CPU | A cycle |
+|---|---|---|---|---|---|
+| Before the DAC was retimed at ph2 (commit 43f252f), schematic | 0.2 ns | 76818 | 223583 | 222.8 s | 3.48 s |
+| Retimed at ph2 (commit fcc556d), schematic | 0.2 ns | 76867 | 214371 | 263.0 s | 4.11 s |
+| Retimed at ph2 (commit fcc556d), schematic | none | 32199 | 121067 | 135.8 s | 2.12 s |
+| integ1 extracted, OTA1 with fewer fingers (commit 6bbf0c4) | 0.2 ns | 77354 | 213085 | 299.1 s | 4.67 s |
+
+Without the maximum step the modulator stops with 'timestep too small': mean512 at ss_cold after 90 cycles on the schematic and after 125 cycles with the extracted integ1, and the 64-cycle mean_g8 deck at tt with today's extracted integ1 at 3.99 us. Three further attempts on the schematic (a 0.3 to 1 ns maximum step, a damped 1 nF decoupling capacitor on the supply, reltol = 1e-3) and two on the extracted netlist (maxord = 2, trtol = 1) did not remove the stop (design notes, whole modulator). The budget of 1.4 s a cycle is missed, and the best figure that runs every bench through is 4.67 s a cycle with integ1 extracted. signoff/pending lists it as simulation_cost.
+
+The extracted integ1 first cost 5.85 s a cycle (measured beside two other simulations), because Magic extracts every gate finger as a device and OTA1's 31 transistors came out as 106. OTA1 now has fewer, wider fingers (48 devices), which took the cost to 4.67 s. testmode is the longest run in CI. Its event-driven controller costs 37% more timepoints a cycle than the same deck without it, and the cause was not found (design notes). In CI's run named above, with the two configurations side by side on the machine's eight cores, the whole run took 97 minutes, over the 60 minutes aimed at. The gain bench at 24 mismatch samples comes first in the order of the locked rows and now simulates the extracted integ1, so the long runs started only after 13 minutes, and testmode then took 82 minutes at tt, against 60 minutes for mean512 at ss_cold.
 
 The controller idles at 5.27 (4.4 uA) uW in the power bench, with dout toggling at every cycle, against 2 uA in the supply-current budget of the plan, and the total stays 41 uW below the limit. Its deck runs without a maximum step, which took the controller's share of the power bench from 13266 to 1353 timepoints.
 
@@ -68,9 +97,11 @@ OTA1's input-referred noise is an estimate from .noise of the OTA alone (57 nV/r
 |---|---|
 | `make` | Builds the controller netlists and runs the modulator at G = 8 and tt (`signoff sim signoff/modulator.toml mean_g8 --corner tt`), printing its figures |
 | `make test` | Builds everything from source and runs the project's own tests |
-| `make signoff` | Runs `signoff run` on every configuration in signoff/ but the crossings (this is what CI runs after `make test`) |
+| `make signoff` | Draws integ1, then runs `signoff run` on every configuration in signoff/ but the crossings, integ1 and the modulator side by side (this is what CI runs after `make test`) |
 | `make crossings` | Runs the block benches at the five corner crossings (signoff/crossings.toml), outside CI |
 | `make overload` | Runs the overload and gain-change bench at tt, outside CI |
+| `make layout` | Draws integ1 with KLayout into build/layout/integ1.gds (never committed) |
+| `make layout-png` | Renders that GDS to doc/integ1_layout.png |
 
 The test command is `make test`. CI (`.ci/run`) installs what it needs, runs `make test`, prints the pending list and runs `make signoff`. The crossings stay outside CI because they add about 23 minutes of bench time, most of it five start-up runs.
 
@@ -82,6 +113,8 @@ The test command is `make test`. CI (`.ci/run`) installs what it needs, runs `ma
 | IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2) | devices, standard cells and their Liberty |
 | Icarus Verilog 13 with ngspice's ivlng | the controller in d_cosim |
 | Yosys 0.69 with read_slang | the controller's gate netlist |
+| KLayout 0.30 with the kit's PCell library (SG13_dev) | drawing integ1 and its picture |
+| Magic and Netgen | integ1's extraction and LVS, run by signoff |
 | Python 3 with numpy and pytest (in a venv made by `make`) | scripts and their tests |
 | signoff | the project's sign-off command; CI runs it on every configuration |
 
@@ -94,7 +127,8 @@ signoff judges the design against the specification's locked rows. Only a run wh
 | cells/ | one SPICE subcircuit per block, and the top level cells/modulator.spice |
 | rtl/ | the test controller in SystemVerilog |
 | benches/ | ngspice testbenches, one per bench of signoff/modulator.toml, except power: benches/power.py runs two decks, the modulator's and the controller's, and adds their power |
-| scripts/ | the controller's synthesis script and its netlist writer |
-| signoff/ | the configurations (modulator, crossings), the copies of the locked limits, and the pending list |
-| tests/ | tests of the project's scripts, and the planted faults |
-| doc/ | design review, review table and design notes |
+| layout/ | the KLayout scripts that draw integ1: one file per block (rbank, ota1, both tuning banks), integ1.py joining them, and kit.py with the layers and drawing calls |
+| scripts/ | the controller's synthesis script, its netlist writer and the layout picture script |
+| signoff/ | the configurations (modulator, integ1, crossings), the copies of the locked limits, and the pending list |
+| tests/ | tests of the project's scripts (their inputs in tests/cases/), and the planted faults (a circuit fault and a layout fault) |
+| doc/ | design review, review table, design notes and the layout picture |

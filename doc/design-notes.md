@@ -59,6 +59,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Simulation cost of 4.2 s a cycle against the 0.7 s budget.** mean_g8 at tt, run alone for 64 cycles with `rusage`: 269 s of CPU, about 1200 timepoints a cycle at 2.9 Newton iterations each, of which the matrix factorisation took 16 s and device evaluation nearly all the rest. About three quarters of the timepoints lie at the 0.2 ns floor across the quiet part of the cycle. KLU in place of Sparse 1.3 took the same 270 s. reltol = 1e-3 took 183 s, but together with a 0.4 ns maximum step it stopped at 4.9 us with 'trouble with node vdd', so reltol stays at 1e-4, which the kit notes tie to convergence. A 0.4 ns maximum step at reltol = 1e-4 took 216 s and was not run over a whole bench. Not fixed: the cost stays at about six times the budget.
 - **'Timestep too small' after the rise of ph1 at ss_cold, with the phase generator of kit cells.** With the RC ladder gone and no maximum step, mean_g8 (576 cycles), testmode and startup ran through at tt, but mean512 at ss_cold stopped at 14.145 us with 'trouble with node vdd', about 5 ns after the clock's rising edge, where ph1 starts the latch's evaluation and switches integ2 (x2 differential 1.2 mV, both latch outputs rising together). The stop is reproducible to 0.2 ns and does not move with the step history. A 1 ns maximum step stopped at 4.1 us, 0.5 ns at 14.145 us, 0.3 ns at 44.6 us, a damped 1 nF decoupling capacitor on vdd at 63.2 us (17.6 us with a 0.5 ns step), and reltol = 1e-3 at 0.44 us (34 us for mean_g8 at tt). With the 0.2 ns step the same deck ran through all 576 cycles (error_pct 0.0055%). The modulator benches keep the 0.2 ns maximum step, and the cause inside the simulator or the models is still not found.
 - **Simulation cost after retiming at ph2.** mean_g8 at tt over 64 cycles, each run alone with `rusage`: the committed circuit before the change took 76818 timepoints, 223583 iterations and 222.8 s (3.48 s a cycle). After it, with the 0.2 ns step, 76867 timepoints, 214371 iterations and 263.0 s (4.11 s a cycle), because the kit delay cells, the retiming flip-flop and the q buffers add devices that every iteration evaluates. Without the step the same circuit takes 32199 timepoints, 121067 iterations and 135.8 s (2.12 s a cycle), still over the 1.4 s budget. The budget is missed and stands in the pending list.
+- **Cost with the extracted integ1.** mean_g8 at tt over 64 cycles, run alone with `rusage` on the deck signoff writes (with integ1 as extracted after OTA1's fingers were cut): 77354 timepoints, 213085 iterations and 299.1 s, 4.67 s a cycle against 4.11 s on the schematic. Without the maximum step the same deck stopped at 3.99 us with 'trouble with node vdd', and mean512 at ss_cold (before the fingers were cut) at 19.61 us, again about 5 ns after the rise of ph1. maxord = 2 stopped at the same time. trtol = 1 was still running after 55 minutes of CPU, longer than the whole deck takes with the 0.2 ns step, and was stopped. The step stays.
+- **testmode a third slower per cycle than the other modulator benches.** Over 64 cycles at tt the testmode deck took 107917 timepoints and 304401 iterations, against 78642 and 221884 for the same deck with the controller and its bridges replaced by a source on short. Leaving out the controller's clock or dout input, or its outputs, changed nothing (107852 to 109382 timepoints), so the cost comes with the event-driven instances themselves. The cause was not found. testmode is the longest run in CI.
 - **Modulator benches start from a supply ramp.** A DC operating point of the whole modulator did not converge, because the first integrator has no DC feedback and the latches have balance points. The benches ramp VDD over 1 us, which is how the board powers up as well.
 - **Power bench past its time-out.** The power deck carried the controller's gate netlist (142 kit cells, 37 of them flip-flops), held in reset and clocked, beside the modulator. With the 0.2 ns maximum step it cost more than 50 s of CPU a cycle, and CI's run ended it at its 120-minute time-out before the 128 cycles were done. The power bench is now a command, benches/power.py, that runs two decks at the corner signoff gives: the modulator on its board over 64 cycles after 64 (benches/power_modulator.sp, with the controller's three dout gate inputs as 8.2 fF), and the controller alone, held in reset and clocked from the board's clock with dout toggling at every cycle, over 8 cycles (benches/power_logic.sp). total_uw is their sum. The two share only the supply, the clock and dout. In the CI runs of commits 94c2dde and afbada7 the modulator deck took 9 minutes and the controller deck 6, where the joint deck had not finished in 120, and power_g8 read 81.65 uW (76.30 + 5.36).
 - **Overload bench reported no recovery when the loop had recovered.** After 1.3 FS for 40 cycles even the ideal loop needs about 73 cycles before a 63-bit triangular mean stays within 2% FS, and an 80-cycle window was too short. A plain 64-bit mean also settled one bit off (0.219 against 0.25). The window after the overload is now 100 cycles, and the ideal triangle's own delay is printed beside each recovery.

@@ -1,32 +1,32 @@
 # Review table
 
-Each finding of the design review is listed with what covers it now and its latest result. Figures come from the schematic (nothing is drawn yet), from the `signoff run` in the `.ci/run` of commit fcc556d on a clean clone unless another run is named, with nominal devices unless samples are named. Runs named "signoff sim" were made with `signoff sim signoff/modulator.toml BENCH` on the same circuits while designing, outside CI.
+Each finding of the design review is listed with what covers it now and its latest result. Figures come from the `signoff run` of both configurations in the `.ci/run` of commit 6bbf0c4 on a clean clone unless another run is named, with nominal devices unless samples are named. integ1 is drawn, and gain, ota1_offset, mean512, mean_g8, testmode, startup and power simulate its extracted netlist. stab1, stab2, cbank and quant simulate schematics. Runs named "signoff sim" were made with `signoff sim signoff/modulator.toml BENCH` on the same circuits while designing, outside CI.
 
 | Id | Covered by | Latest result |
 |---|---|---|
-| R1 | cbank bench at every corner (rc_tune_low, rc_tune_high) | -36.4% and +27.3% at every corner and at the five crossings, with 237 fF units (C1 = 2.61 pF at tt). |
+| R1 | cbank bench at every corner (rc_tune_low, rc_tune_high) | -36.4% and +27.3% at every corner (schematic pieces of integ1, with 237 fF units, C1 = 2.61 pF at tt), and at the five crossings on commit c2df458. The cbank bench does not simulate the drawn banks, whose wiring adds to the fixed part of C1. |
 | R2 | quant bench, retiming flip-flop now at the rise of ph2 (C5) | The DAC edge no longer follows the latch. margin_ns 75.5 / 72.9 / 76.2 ns (tt / ss_cold / ff_hot). |
-| R3 | gain bench at every corner with 8 mismatch samples (gain_error), the DAC resistors' own copy of the base switch | worst sample 0.132% (tt), 0.256% (ss_cold), 0.162% (ff_hot). Nominal devices at the crossings, slow transistors with fast resistors included: at most 0.153% (`make crossings` on commit c2df458). |
+| R3 | gain bench at every corner with 8 mismatch samples (gain_error), the DAC resistors' own copy of the base switch | worst sample 0.166% (tt), 0.198% (ss_cold), 0.229% (ff_hot) on the extracted integ1. integ1 alone with nominal devices (signoff/integ1.toml, SIGNOFF PASS): 0.065% / 0.062% / 0.124%. |
 | R4 | gain bench thresholds around x1's closed-loop mean, stab1 dc_gain_db | see R16 |
 | R5 | gain bench with four slopes, and the 2 mV run of R15 | see R15 |
-| R6 | testmode bench: abort mid-count, re-entry, count, exit and normal mean | At every corner the test aborted mid-count shifts nothing out, short is released 1.57 to 1.69 ns after test_en falls, and the re-entered count is 128 (tt) or 129 (ss_cold, ff_hot) of 256. The normal mean over the 64 cycles after exit is 0.0625 / 0.0625 / 0.031 against 0.059 / 0.061 / 0.057 expected (tt / ss_cold / ff_hot), within one count of 64. |
-| R7 | stab1 cm_pm_deg at ss_cold, startup at ss_cold | cm_pm_deg 67.5 at ss_cold, startup 74 cycles at ss_cold. The thinnest common-mode margin is 57.6 degrees at ff_hot_low (crossings run), above the 55 degree limit and below the 60 degree budget. |
+| R6 | testmode bench: abort mid-count, re-entry, count, exit and normal mean | At every corner the test aborted mid-count shifts nothing out, short is released 1.55 to 1.71 ns after test_en falls, and the re-entered count is 128 (tt, ss_cold) or 127 (ff_hot) of 256. The normal mean over the 64 cycles after exit is 0.031 / 0.0625 / 0.0625 against 0.059 / 0.061 / 0.057 expected (tt / ss_cold / ff_hot), within one count of 64. |
+| R7 | stab1 cm_pm_deg at ss_cold, startup at ss_cold | cm_pm_deg 67.3 at ss_cold, startup 72 cycles at ss_cold. After OTA1 got fewer, wider fingers the thinnest common-mode margin is 55.8 degrees at ff_hot_low (`signoff sim signoff/crossings.toml stab1` at each crossing on the circuit of commit 6bbf0c4), above the 55 degree limit and below the 60 degree budget. |
 | R8 | model x1_peak, x2_peak | not built (the model comes later). Ci2 is 7 units in integ2. |
 | R9 | stab2 in both phases, settle2 | pm_ota2 81.6 / 86.7 / 78.6 degrees, worse phase ph2. settle2 at tt (signoff sim, because `signoff run` skips benches that no row uses): step errors -0.36% and -0.27%. |
 | R10 | measured cost per cycle in the README, CI's run time | see R12 |
 | R11 | model_agreement | not built (the model comes later) |
-| R12 | rusage on mean_g8 over 64 cycles at tt, run alone; mean512 at ss_cold without a maximum step | Not met. 4.11 s a cycle with the 0.2 ns step the benches keep (3.48 s before the change) and 2.12 s without it, against 1.4 s. Without the step mean512 at ss_cold stops after 90 cycles, and a 0.3 to 1 ns step, a damped 1 nF supply capacitor and reltol = 1e-3 each stopped too (design notes). Listed as simulation_cost. CI took 63 minutes. |
+| R12 | rusage on mean_g8 over 64 cycles at tt, run alone; mean512 at ss_cold without a maximum step | Not met. 4.67 s a cycle with integ1 extracted and the 0.2 ns step the benches keep (4.11 s on the schematic, 3.48 s before retiming), against 1.4 s. Without the step mean512 at ss_cold stops after 125 cycles with the extracted integ1, and the 64-cycle mean_g8 deck at tt at 3.99 us; attempts on the schematic and the extracted netlist are in the design notes. Listed as simulation_cost. CI took 97 minutes. |
 | R13 | quant bench at integ2's common mode at each corner | x2 common mode taken from integ2 in the same deck: 0.503 / 0.515 / 0.488 V (tt / ss_cold / ff_hot, signoff sim). |
 | R14 | quant and stab2 at the crossings | kit cells only in the phase generator. quant_margin at least 72.9 ns and pm_ota2 at least 76.6 degrees at the five crossings (crossings run). |
 | R15 | gain bench with and without 2 mV at one OTA1 input (`--at vos_test=2m`) | No code moved by more than 0.0035% at tt, ss_cold and ff_hot (signoff sim on the merged first integrator, nominal devices). The bench now holds OTA1 in a servo loop until the ramps, so its offset no longer disturbs the slopes. |
-| R16 | stab1 dc_gain_db over a 0.3 V swing per side, beside gain_error | dc_gain_db 72.5 / 69.9 / 71.7 dB over the swing (tt / ss_cold / ff_hot), below the 72 dB budget at ss_cold and ff_hot. gain_error stays under 0.6% at every corner, so OTA1's gain was not raised. |
+| R16 | stab1 dc_gain_db over a 0.3 V swing per side, beside gain_error | dc_gain_db 75.3 / 75.5 / 71.9 dB over the swing (tt / ss_cold / ff_hot, `signoff sim` of stab1 after OTA1 got fewer fingers), below the 72 dB budget only at ff_hot. gain_error on the extracted integ1 stays under 0.6% at every corner (R3), so OTA1's gain was not raised. |
 | R17 | the model rows | not built (the model comes later) |
 | R18 | mean512, mean_g8, testmode, startup and overload sample at kT + T/2 | In each deck saving starts at T/2, so the once-a-cycle grid falls on the clock's rising edge. mean_g1 and function_tt as in the README. |
 | R19 | reading | The review table, the design notes and the design review are in doc/. |
 | R20 | model sndr_db | not built (the model comes later) |
-| R21 | rusage on mean_g8, mean512 at ss_cold | as R12. The phase generator holds four kit delay cells, the fewest that give 0.3 ns of lag and 0.5 ns of non-overlap at ff, 1.32 V and -40 C. |
+| R21 | rusage on mean_g8, mean512 at ss_cold | as R12. The phase generator holds four kit delay cells, the fewest that give 0.3 ns of lag and 0.5 ns of non-overlap at ff, 1.32 V and -40 C. OTA1 has 48 extracted devices in place of 106. |
 | R22 | quant margin_ns to the fall of ph1, q as it reaches integ2 | as R2 |
 | R23 | model bench | not built (the model comes later) |
 | S1 | logic bench with a DC reading | dc_read is in rtl/testctl.sv. The logic bench is not built yet, so no run covers it. |
-| S2 | project row ota1_offset, 8 samples at every corner | worst sample 1.41 / 1.36 / 1.41 mV against 3 mV. With 8 samples this is not a 3-sigma bound. |
+| S2 | project row ota1_offset, 8 samples at every corner | worst sample 1.50 / 1.46 / 1.49 mV against 3 mV, on the extracted integ1. With 8 samples this is not a 3-sigma bound. |
 | S3 | gain bench thresholds mirrored about differential zero for the reversed input | in the bench. gain_error as under R3. |
