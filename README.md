@@ -54,7 +54,7 @@ The phase generator gives 0.56 ns of non-overlap and 0.38 ns of lag of ph1d and 
 
 ### Layout of integ1
 
-integ1 is drawn: ota1, the resistor bank with its switches and DAC resistors, and both tuning banks. `make layout` runs layout/integ1.py in KLayout, which places the kit's PCells (library SG13_dev) one at a time and draws its own wires. It writes build/layout/integ1.gds, which is not committed. The three blocks sit side by side, each in its own file under layout/: rbank (74.6 x 249.7 um), ota1 (119.0 x 207.5 um) and both tuning banks in one cell (129.8 x 103.6 um). integ1 joins them across on Metal3 and along on Metal4, and its supply rails run below them. The virtual grounds reach the tuning banks over the top of ota1. integ1 measures 351.4 x 276.2 um, and its drawn area is 97338 um2 (signoff's integ1.area_um2).
+integ1 is drawn: ota1, the resistor bank with its switches and DAC resistors, and both tuning banks. `make layout` runs layout/integ1.py in KLayout, which places the kit's PCells (library SG13_dev) one at a time and draws its own wires. It writes build/layout/integ1.gds, which is not committed. The three blocks sit side by side, each in its own file under layout/: rbank (74.6 x 249.7 um), ota1 (119.0 x 207.5 um) and both tuning banks in one cell (129.8 x 103.6 um). integ1 joins them across on Metal3 and along on Metal4, and its supply rails run below them. The virtual grounds reach the tuning banks over the top of ota1. integ1 measures 351.4 x 276.2 um (`make layout` on commit 6bbf0c4), and its drawn area is 97338 um2 (signoff's integ1.area_um2 in CI's run named above), with DRC clean and LVS matched.
 
 | Matched group | Pattern |
 |---|---|
@@ -83,11 +83,11 @@ The cost of a modulator cycle is measured on mean_g8 at tt over 64 cycles, run a
 | Retimed at ph2 (commit fcc556d), schematic | none | 32199 | 121067 | 135.8 s | 2.12 s |
 | integ1 extracted, OTA1 with fewer fingers (commit 6bbf0c4) | 0.2 ns | 77354 | 213085 | 299.1 s | 4.67 s |
 
-Without the maximum step the modulator stops with 'timestep too small': mean512 at ss_cold after 90 cycles on the schematic and after 125 cycles with the extracted integ1, and the 64-cycle mean_g8 deck at tt with today's extracted integ1 at 3.99 us. Three further attempts on the schematic (a 0.3 to 1 ns maximum step, a damped 1 nF decoupling capacitor on the supply, reltol = 1e-3) and two on the extracted netlist (maxord = 2, trtol = 1) did not remove the stop (design notes, whole modulator). The budget of 1.4 s a cycle is missed, and the best figure that runs every bench through is 4.67 s a cycle with integ1 extracted. signoff/pending lists it as simulation_cost.
+Without the maximum step the modulator stops with 'timestep too small': mean512 at ss_cold after 90 cycles on the schematic and after 125 cycles with the extracted integ1, and the 64-cycle mean_g8 deck at tt with the extracted integ1 of commit 6bbf0c4 at 3.99 us. Three further attempts on the schematic (a 0.3 to 1 ns maximum step, a damped 1 nF decoupling capacitor on the supply, reltol = 1e-3) each stopped too. On the extracted netlist maxord = 2 stopped at the same moment, and trtol = 1 was ended after 55 minutes of CPU, longer than the whole deck takes with the 0.2 ns step (design notes, whole modulator). The budget of 1.4 s a cycle is missed, and the best figure that runs every bench through is 4.67 s a cycle with integ1 extracted. signoff/pending lists it as simulation_cost.
 
 The extracted integ1 first cost 5.85 s a cycle (measured beside two other simulations), because Magic extracts every gate finger as a device and OTA1's 31 transistors came out as 106. OTA1 now has fewer, wider fingers (48 devices), which took the cost to 4.67 s. testmode is the longest run in CI. Its event-driven controller costs 37% more timepoints a cycle than the same deck without it, and the cause was not found (design notes). In CI's run named above, with the two configurations side by side on the machine's eight cores, the whole run took 97 minutes, over the 60 minutes aimed at. The gain bench at 24 mismatch samples comes first in the order of the locked rows and now simulates the extracted integ1, so the long runs started only after 13 minutes, and testmode then took 82 minutes at tt, against 60 minutes for mean512 at ss_cold.
 
-The controller idles at 5.27 (4.4 uA) uW in the power bench, with dout toggling at every cycle, against 2 uA in the supply-current budget of the plan, and the total stays 41 uW below the limit. Its deck runs without a maximum step, which took the controller's share of the power bench from 13266 to 1353 timepoints.
+The controller idles at 5.27 (4.4 uA) uW in the power bench, with dout toggling at every cycle, against 2 uA in the supply-current budget of the plan, and the total stays 44 uW below the limit. Its deck runs without a maximum step, which took the controller's share of the power bench from 13266 to 1353 timepoints.
 
 OTA1's input-referred noise is an estimate from .noise of the OTA alone (57 nV/rtHz averaged over 100 Hz to 25 kHz at tt), which is above the 45 nV/rtHz of the noise budget. ngspice has no periodic noise analysis, so the noise of the clocked circuit has not been simulated.
 
