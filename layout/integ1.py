@@ -81,9 +81,7 @@ def side_port(block, net, track):
 first = right_of("rbank")
 second = right_of("ota1")
 channel = height + 4.0
-tracks = {"vgp": 0, "vgn": 1}
-for net, ota_input, bank_top in (("vgp", "inp", "topp"), ("vgn", "inn", "topn")):
-    k = tracks[net]
+for k, (net, ota_input, bank_top) in enumerate((("vgp", "inp", "topp"), ("vgn", "inn", "topn"))):
     near = first + 4.0 + k * PITCH
     far = second + 4.0 + k * PITCH
     lane = channel + k * PITCH
@@ -114,7 +112,7 @@ floor = vdd_rail - RAIL / 2 - 3.0
 kit.pin(top, "Metal3", "vss", 0, vss_rail - RAIL / 2, width, vss_rail + RAIL / 2)
 kit.pin(top, "Metal3", "vdd", 0, vdd_rail - RAIL / 2, width, vdd_rail + RAIL / 2)
 for block in blocks:
-    for net, (metal, box) in kit.pins(blocks[block]).items():
+    for net in kit.pins(blocks[block]):
         _, box = port(block, net)
         px, py = centre(box)
         if box.bottom > 0.5:

@@ -9,17 +9,16 @@ WIDTH = 900
 def render(gds, png, layer_properties):
     if not os.path.isfile(gds):
         raise RuntimeError(f"layout_png: no layout {gds}")
-    layout = pya.Layout()
-    layout.read(gds)
-    if layout.top_cells() == [] or len(layout.top_cells()) != 1:
+    view = pya.LayoutView()
+    view.load_layout(gds, True)
+    tops = view.cellview(0).layout().top_cells()
+    if len(tops) != 1:
         raise RuntimeError(f"layout_png: {gds} must hold exactly one top cell")
-    top = layout.top_cells()[0]
+    top = tops[0]
     box = top.dbbox()
     if box.empty() or box.width() <= 0 or box.height() <= 0:
         raise RuntimeError(f"layout_png: {gds} is empty")
 
-    view = pya.LayoutView()
-    view.load_layout(gds, True)
     if layer_properties:
         view.load_layer_props(layer_properties)
     view.max_hier()
