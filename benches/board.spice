@@ -1,9 +1,9 @@
 * board around the modulator, shared by the modulator benches
 
-* Simulator settings of every modulator bench. Without a maximum step, mean512 at ss_cold stops with
-* 'timestep too small' where the latch evaluates after the rise of ph1, so each bench's tran line sets a
-* maximum step of 0.2 ns (design notes, whole modulator). 1 fF and 1 TOhm on every node give the floating
-* switch nodes a path.
+* Simulator settings of every modulator bench. 1 fF and 1 TOhm on every node give the floating switch nodes
+* a path. Each bench's tran line sets a 2 ns maximum step, which only cuts the longest steps across the quiet
+* part of a cycle and the supply ramp, and the board's breakpoint train below keeps the steps short where the
+* latch decides (design notes, whole modulator).
 .option cshunt=1e-15 rshunt=1e12
 
 .subckt board vdd vrefp vrefn ibias clk inp inn params: vdiff=0 rsource=100 ramp=0
@@ -24,6 +24,24 @@ rbias_shunt ibias 0 100Meg
 * clock, first rising edge at half a period
 vclk_src clk_src 0 pulse 0 {vdd} 78.125n 1n 1n 77.125n 156.25n
 rclk clk_src clk 50
+
+* breakpoint train
+* Five pulses on their own 1 kOhm loads put a breakpoint every 0.5 ns from 1.5 to 11 ns after each rising
+* clock edge. ph1 rises there (3.2 ns after the edge at ss_cold) and the latch and its SR latch decide
+* (4.1 to 5.2 ns at ss_cold). After each breakpoint ngspice restarts at first order with a tenth of the gap,
+* so no step there is longer than about 0.2 ns. With no maximum step and no train, mean_g8 at tt stopped
+* with 'timestep too small' 2.9 ns after an edge; with breakpoints every 1 ns, mean512 at ss_cold still
+* stopped 4.5 ns after one.
+vbk1 bk1 0 pulse 0 1 79.625n 0.5n 0.5n 0.5n 156.25n
+rbk1 bk1 0 1k
+vbk2 bk2 0 pulse 0 1 81.625n 0.5n 0.5n 0.5n 156.25n
+rbk2 bk2 0 1k
+vbk3 bk3 0 pulse 0 1 83.625n 0.5n 0.5n 0.5n 156.25n
+rbk3 bk3 0 1k
+vbk4 bk4 0 pulse 0 1 85.625n 0.5n 0.5n 0.5n 156.25n
+rbk4 bk4 0 1k
+vbk5 bk5 0 pulse 0 1 87.625n 0.5n 0.5n 0.5n 156.25n
+rbk5 bk5 0 1k
 
 * differential input around 0.40 V
 vinp_src inp_src 0 {0.4 + vdiff / 2}

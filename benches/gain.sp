@@ -110,7 +110,8 @@ foreach code 0 1 2 3 4 5 6 7
     alterparam pol=$pol
     alterparam tr=2u
     reset
-    tran 0.5n 480n
+    * 2 ns maximum step: x1 runs as straight ramps between the DAC edges (design notes, gain bench cost)
+    tran 0.5n 480n 0 2n
     let x1 = $pol*(v(x1p)-v(x1n))
     let xh = -1
     let xa = -1
@@ -149,7 +150,7 @@ foreach code 0 1 2 3 4 5 6 7
     alterparam tf=$tfv
     alterparam ts=$tsv
     reset
-    tran 0.5n $stopv
+    tran 0.5n $stopv 0 2n
 
     * the window is crossed upwards on the fast ramp and downwards on the slow one, in pol-scaled x1
     let x1 = $pol*(v(x1p)-v(x1n))

@@ -16,8 +16,7 @@ xload dout vdd 0 dout_load
 .control
 set num_threads=1
 save dout vdd inp inn vrefp vrefn
-* 0.2 ns maximum step: see benches/board.spice
-tran 156.25n 90.078125u 78.125n 0.2n
+tran 156.25n 90.078125u 78.125n 2n
 
 * input at the pins, in units of the reference
 let expected_trace = (inp - inn) / (vrefp - vrefn)

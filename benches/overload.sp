@@ -39,8 +39,8 @@ xload dout vdd 0 dout_load
 set num_threads=1
 save dout vdd inp inn vrefp vrefn xdut.x1p xdut.x1n xdut.x2p xdut.x2n
 * Output starts at T/2, so the once-a-cycle samples fall on the clock's rising edge, kT + T/2, well after d
-* has changed. 0.2 ns maximum step: see benches/board.spice
-tran 156.25n 39.0625u 78.125n 0.2n
+* has changed.
+tran 156.25n 39.0625u 78.125n 2n
 
 * input at the pins, in units of the reference, each segment
 let ratio = (inp - inn) / (vrefp - vrefn)

@@ -19,8 +19,7 @@ cctl_dout dout 0 8.2f
 .control
 set num_threads=1
 save vdd xboard.supply
-* 0.2 ns maximum step: see benches/board.spice
-tran 156.25n 20u 0 0.2n
+tran 156.25n 20u 0 2n
 * 64 cycles after 64
 let supply_current = xboard.supply - vdd
 meas tran current avg supply_current from=10u to=20u

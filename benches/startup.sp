@@ -16,8 +16,7 @@ xload dout vdd 0 dout_load
 .control
 set num_threads=1
 save dout xdut.x1p xdut.x1n xdut.x2p xdut.x2n
-* 0.2 ns maximum step: see benches/board.spice
-tran 156.25n 21.953125u 78.125n 0.2n
+tran 156.25n 21.953125u 78.125n 2n
 
 * once a cycle at the clock's rising edge, the end of ph2, where both integrators have settled
 linearize dout xdut.x1p xdut.x1n xdut.x2p xdut.x2n

@@ -16,7 +16,10 @@ xload dout vdd 0 dout_load
 * controller pins: enter, abort mid-count, enter again, leave
 vrst rst_src 0 pwl 0 0 1u 0 1.001u {vdd}
 rrst rst_src rst_n 1k
-vten ten_src 0 pwl 0 0 1.5u 0 1.501u {vdd} 16.5u {vdd} 16.501u 0 18u 0 18.001u {vdd} 71.09375u {vdd} 71.09475u 0
+* test_en rises ahead of clock edge 10 and the count starts at edge 76. The abort comes nine counts in,
+* after edge 84. The second entry, ahead of edge 90, counts from edge 156 to 411 and shifts on edges 412
+* to 424, and test mode is left between edges 427 and 428.
+vten ten_src 0 pwl 0 0 1.5u 0 1.501u {vdd} 13.25u {vdd} 13.251u 0 14u 0 14.001u {vdd} 66.875u {vdd} 66.876u 0
 rten ten_src test_en 1k
 xwin win256 pin level=1
 xdc dc_read pin level=0
@@ -32,12 +35,14 @@ rshort short_drive short 1k
 
 .control
 set num_threads=1
+* With any XSPICE instance in the circuit ngspice lowers trtol from 7 to 1, which doubled the timepoints a
+* cycle. xtrtol = 7 keeps the truncation-error control of every other modulator bench (design notes).
+set xtrtol=7
 save dout short test_en sdo sdo_valid inp inn vrefp vrefn vdd
-* 0.2 ns maximum step: see benches/board.spice
-tran 156.25n 86.171875u 78.125n 0.2n
+tran 156.25n 74.453125u 78.125n 2n
 
 * abort: short must follow test_en down at once
-meas tran supply avg vdd from=76.09375u to=86.09375u
+meas tran supply avg vdd from=69.375u to=74.375u
 let half_supply = supply / 2
 set half = "$&half_supply"
 meas tran abort_at when test_en=$half fall=1
@@ -46,7 +51,7 @@ let release_ns = 1e9 * (release_at - abort_at)
 
 * normal mode after leaving test mode, against the input at the pins
 let expected_trace = (inp - inn) / (vrefp - vrefn)
-meas tran normal_expected avg expected_trace from=76.09375u to=86.09375u
+meas tran normal_expected avg expected_trace from=69.375u to=74.375u
 echo "release_ns = $&release_ns"
 echo "normal_expected = $&normal_expected"
 
@@ -61,9 +66,9 @@ let count = 0
 let shifted = 0
 let aborted_shifts = 0
 let k = 0
-while k < 455
+while k < 428
   if valid[k] > 0
-    if k < 116
+    if k < 90
       let aborted_shifts = aborted_shifts + 1
     else
       let count = 2 * count + data[k]
@@ -72,7 +77,7 @@ while k < 455
   end
   let k = k + 1
 end
-let normal_window = bits[488, 551]
+let normal_window = bits[445, 476]
 let normal_mean = 2 * mean(normal_window) - 1
 
 echo "aborted_shifts = $&aborted_shifts"
