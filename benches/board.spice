@@ -43,6 +43,14 @@ rbk4 bk4 0 1k
 vbk5 bk5 0 pulse 0 1 87.625n 0.5n 0.5n 0.5n 156.25n
 rbk5 bk5 0 1k
 
+* ramp train
+* While the supply ramps and for 0.5 us after, a breakpoint every 0.5 ns. At about 0.7 V the phases and the
+* latch come tens of nanoseconds after the clock edge, outside the train above: with only the train and a
+* 2 ns maximum step, startup at tt stopped with 'timestep too small' at 6.04 us (0.72 V), 23 ns after an
+* edge, and testmode at ss_cold with no maximum step at 0.677 us, 52 ns after a falling edge.
+vbkr bkr 0 pulse 0 1 0 0.5n 0.5n 0.5n 2n {ramp > 0 ? (ramp + 0.5u) / 2n : 1}
+rbkr bkr 0 1k
+
 * differential input around 0.40 V
 vinp_src inp_src 0 {0.4 + vdiff / 2}
 rinp inp_src inp {rsource}

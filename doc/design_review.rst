@@ -237,7 +237,7 @@ Changes to the plan since the review
      - quant bench (nonoverlap_ns, ph1d_lag_ns, margin_ns) at every corner
    * - C4
      - The modulator benches set a 0.2 ns maximum transient step, because longer steps across the quiet
-       part of a cycle ended in 'timestep too small'. This changes no circuit.
+       part of a cycle ended in 'timestep too small'. This changes no circuit. Superseded by C6.
      - minor
      - mean512, mean_g8, testmode, power, startup
      - the same benches
@@ -249,3 +249,13 @@ Changes to the plan since the review
      - major
      - quantizer, integ2, phasegen, cbank, the modulator's top level
      - quant, stab2, cbank, stab1, gain at every corner and at the crossings, and the modulator benches
+   * - C6
+     - The modulator benches set a 2 ns maximum step in place of 0.2 ns, and the board puts a breakpoint
+       every 0.5 ns from 1.5 to 11 ns after each rising clock edge, where ph1 rises and the latch decides,
+       so that no step there is longer than about 0.2 ns, and every 0.5 ns through the supply ramp and
+       0.5 us after it. testmode sets xtrtol = 7, because ngspice lowers
+       trtol to 1 when XSPICE instances are present, and runs 477 cycles in place of 551. The gain bench
+       sets a 2 ns step in place of the 0.5 ns its tran line implied. This changes no circuit.
+     - minor
+     - board, mean512, mean_g8, testmode, power, startup, overload, gain
+     - the same benches, and rusage on mean_g8 over 64 cycles at tt
