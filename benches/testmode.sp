@@ -35,9 +35,8 @@ rshort short_drive short 1k
 
 .control
 set num_threads=1
-* With any XSPICE instance in the circuit ngspice lowers trtol from 7 to 1, which doubled the timepoints a
-* cycle. xtrtol = 7 keeps the truncation-error control of every other modulator bench (design notes).
-set xtrtol=7
+* With the controller's XSPICE instances ngspice lowers trtol from 7 to 1, which doubles the timepoints a
+* cycle. It stays at 1: with xtrtol = 7 this deck stopped with 'timestep too small' twice (design notes).
 save dout short test_en sdo sdo_valid inp inn vrefp vrefn vdd
 tran 156.25n 74.453125u 78.125n 2n
 
