@@ -17,19 +17,19 @@ drystone-baseband is a second-order hybrid continuous-time/discrete-time sigma-d
 
 ## Results
 
-integ1 (OTA1, the resistor bank and both tuning banks) is drawn, and the benches that instantiate it simulate its Magic-extracted netlist with the rest of the modulator as schematic: gain_error, ota1_offset, mean_g1, function_tt, test_count, startup and power_g8. stab1 and cbank build their circuits from integ1's schematic pieces (stab1 needs OTA1's common-mode loop opened, which the drawn cell does not bring out), so pm_ota1, pm_ota1_cm and the tuning rows are schematic figures, as are the rows of the other blocks. The figures are at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives). They are from `make signoff` in the `.ci/run` of commit 6bbf0c4 on a clean clone with an empty HOME (97 minutes in all on this machine's eight cores; verdicts SIGNOFF PASS for integ1 and SIGNOFF OPEN for the modulator, with the planted Miller fault and the layout fault both caught). signoff labels the modulator's extracted rows 'met on the schematic', because its other cells are not drawn; their decks hold integ1 as Magic extracted it. In that run signoff noted that the operating points of the gain, mean512 and startup benches converged only through ngspice's transient fallback. Mismatch rows use 8 fixed seeds. signoff/pending lists every row that is not met or not built, with its reason.
+integ1 (OTA1, the resistor bank and both tuning banks) is drawn, and the benches that instantiate it simulate its Magic-extracted netlist with the rest of the modulator as schematic: gain_error, ota1_offset, mean_g1, function_tt, test_count, startup and power_g8. stab1 and cbank build their circuits from integ1's schematic pieces (stab1 needs OTA1's common-mode loop opened, which the drawn cell does not bring out), so pm_ota1, pm_ota1_cm and the tuning rows are schematic figures, as are the rows of the other blocks. The figures are at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives). They are from `make signoff` in the `.ci/run` of commit 55fdd54 on a clean clone with an empty HOME (3620 s, 60.3 minutes in all on this machine's eight cores; verdicts SIGNOFF PASS for integ1 and SIGNOFF OPEN for the modulator, with the planted Miller fault and the layout fault both caught). signoff labels the modulator's extracted rows 'met on the schematic', because its other cells are not drawn; their decks hold integ1 as Magic extracted it. In that run signoff noted that the operating points of the gain, testmode and startup benches converged only through ngspice's transient fallback. Mismatch rows use 8 fixed seeds. signoff/pending lists every row that is not met or not built, with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | function_tt: mean at G = 8, 0.25 FS, 512 cycles | 2% FS | 0.32% (one bit of 512) | | | integ1 extracted |
-| mean_g1: mean at G = 1, 0.25 FS, 512 cycles | 2% FS | 0.0059% | 0.0059% | 0.0053% | integ1 extracted |
+| mean_g1: mean at G = 1, 0.25 FS, 512 cycles | 2% FS | 0.0058% | 0.0061% | 0.0052% | integ1 extracted |
 | gain_error: worst gain code, 8 samples | 1% | 0.166% | 0.198% | 0.229% | integ1 extracted |
 | gain_error, integ1 alone, nominal devices (signoff/integ1.toml) | 1% | 0.065% | 0.062% | 0.124% | integ1 extracted |
 | pm_ota1 | 55 deg | 69.9 | 73.1 | 62.7 | schematic |
 | pm_ota1_cm | 55 deg | 62.5 | 67.3 | 56.5 | schematic |
 | pm_ota2, worse phase | 55 deg | 81.6 | 86.7 | 78.6 | schematic |
-| test_count: 256-cycle shorted count | 1% FS | 0 (128 of 256) | 0 (128 of 256) | 0.39% (127 of 256) | integ1 extracted |
-| power_g8: modulator + controller held in reset | 120 uW | 75.6 (70.37 + 5.27) uW | | | integ1 extracted |
+| test_count: 256-cycle shorted count | 1% FS | 0 (128 of 256) | 0 (128 of 256) | 0 (128 of 256) | integ1 extracted |
+| power_g8: modulator + controller held in reset | 120 uW | 75.6 (70.38 + 5.27) uW | | | integ1 extracted |
 | startup | 100 cycles | 63 | 72 | 62 | integ1 extracted |
 | rc_tune_low / rc_tune_high | -25% / +25% | -36.4% / +27.3% | -36.4% / +27.3% | -36.4% / +27.3% | schematic |
 | ota1_offset (project row), 8 samples | 3 mV | 1.50 mV | 1.46 mV | 1.49 mV | integ1 extracted |
@@ -38,7 +38,7 @@ integ1 (OTA1, the resistor bank and both tuning banks) is drawn, and the benches
 | sndr_g1, dr, sfdr_g1, model_agreement | | not built | | | model |
 | logic_bench, reset_test, flow rows | | not built | | | logic |
 
-The block benches were also run once at the crossings of the specification's ranges, outside CI (`make crossings`, signoff/crossings.toml, `signoff run` on commit c2df458 held to three cores, 23 minutes of bench time, verdict SIGNOFF PASS). The five crossings are ss at 1.08 V and 85 C with slow passives (ss_hot_low), ff at 1.08 V and 85 C with fast passives (ff_hot_low), ff at 1.32 V and -40 C with fast passives (ff_cold), ss at 1.08 V and -40 C with fast passives (ss_cold_fastpass) and ff at 1.32 V and 85 C with slow passives (ff_hot_slowpass). Every row held at every crossing, on the schematic with nominal devices. After OTA1 was given fewer, wider fingers for its layout, stab1 was run again at the five crossings (`signoff sim signoff/crossings.toml stab1 --corner C` on the circuit of commit 6bbf0c4), and its two rows below come from those runs. The other rows were not run again at the crossings.
+The block benches were also run once at the crossings of the specification's ranges, outside CI (`make crossings`, signoff/crossings.toml, `signoff run` on commit c2df458 held to three cores, 23 minutes of bench time, verdict SIGNOFF PASS). The five crossings are ss at 1.08 V and 85 C with slow passives (ss_hot_low), ff at 1.08 V and 85 C with fast passives (ff_hot_low), ff at 1.32 V and -40 C with fast passives (ff_cold), ss at 1.08 V and -40 C with fast passives (ss_cold_fastpass) and ff at 1.32 V and 85 C with slow passives (ff_hot_slowpass). Every row held at every crossing, on the schematic with nominal devices. After OTA1 was given fewer, wider fingers for its layout, stab1 was run again at the five crossings (`signoff sim signoff/crossings.toml stab1 --corner C` on the circuit of commit 6bbf0c4), and its two rows below come from those runs. The other rows were not run again at the crossings, and the crossings were not run with the step settings of commit 3ff56d0 on (a 2 ns step for the gain bench, the breakpoint trains and the 2 ns step for startup).
 
 | Row | ss_hot_low | ff_hot_low | ff_cold | ss_cold_fastpass | ff_hot_slowpass |
 |---|---|---|---|---|---|
@@ -82,10 +82,13 @@ The cost of a modulator cycle is measured on mean_g8 at tt over 64 cycles, run a
 | Retimed at ph2 (commit fcc556d), schematic | 0.2 ns | 76867 | 214371 | 263.0 s | 4.11 s |
 | Retimed at ph2 (commit fcc556d), schematic | none | 32199 | 121067 | 135.8 s | 2.12 s |
 | integ1 extracted, OTA1 with fewer fingers (commit 6bbf0c4) | 0.2 ns | 77354 | 213085 | 299.1 s | 4.67 s |
+| The deck of commit 6bbf0c4 with the board's breakpoint train of commit 3ff56d0 | none | 37777 | 133648 | 190.8 s | 2.98 s |
+| The same with the 2 ns step, as the benches of commit 3ff56d0 run | 2 ns | 40884 | 139978 | 193.0 s | 3.02 s |
+| The same with the ramp train of commit 86b5086 too, as the benches of commit 55fdd54 run | 2 ns | 56817 | 174222 | 273.0 s | 4.27 s |
 
-Without the maximum step the modulator stops with 'timestep too small': mean512 at ss_cold after 90 cycles on the schematic and after 125 cycles with the extracted integ1, and the 64-cycle mean_g8 deck at tt with the extracted integ1 of commit 6bbf0c4 at 3.99 us. Three further attempts on the schematic (a 0.3 to 1 ns maximum step, a damped 1 nF decoupling capacitor on the supply, reltol = 1e-3) each stopped too. On the extracted netlist maxord = 2 stopped at the same moment, and trtol = 1 was ended after 55 minutes of CPU, longer than the whole deck takes with the 0.2 ns step (design notes, whole modulator). The budget of 1.4 s a cycle is missed, and the best figure that runs every bench through is 4.67 s a cycle with integ1 extracted. signoff/pending lists it as simulation_cost.
+With no maximum step the modulator stops with 'timestep too small', where Newton fails on a long step into a fast event and never converges again: the 64-cycle mean_g8 deck at tt with the extracted integ1 at 3.99 us, 2.9 ns after a rising clock edge, and mean512 at ss_cold after 125 cycles. The benches now set a 2 ns maximum step, which only cuts the longest steps across the quiet part of a cycle and the supply ramp, and the board puts a breakpoint every 0.5 ns from 1.5 to 11 ns after each rising clock edge, where ph1 rises and the latch decides, so that no step there is longer than about 0.2 ns, and every 0.5 ns through the supply ramp, where at about 0.7 V the latch decides tens of nanoseconds after the edge. With that, mean512 at ss_cold, mean_g8 at tt and the other modulator benches ran through, and their figures agree with the 0.2 ns runs (design notes, whole modulator, where the runs that stopped are listed too). The cost fell from 4.67 to 3.02 s a cycle once the supply has settled, still over the budget of 1.4 s. The ramp train, added after CI's run of commit 3ff56d0 stopped in startup's supply ramp, costs about 80 s once in every bench, which the 64-cycle deck shows as 4.27 s a cycle, and signoff/pending lists it as simulation_cost.
 
-The extracted integ1 first cost 5.85 s a cycle (measured beside two other simulations), because Magic extracts every gate finger as a device and OTA1's 31 transistors came out as 106. OTA1 now has fewer, wider fingers (48 devices), which took the cost to 4.67 s. testmode is the longest run in CI. Its event-driven controller costs 37% more timepoints a cycle than the same deck without it, and the cause was not found (design notes). In CI's run named above, with the two configurations side by side on the machine's eight cores, the whole run took 97 minutes, over the 60 minutes aimed at. The gain bench at 24 mismatch samples comes first in the order of the locked rows and now simulates the extracted integ1, so the long runs started only after 13 minutes, and testmode then took 82 minutes at tt, against 60 minutes for mean512 at ss_cold.
+Two more causes of CI's run time were found. With any XSPICE instance in the circuit ngspice lowers trtol from 7 to 1, which doubles testmode's timepoints a cycle. Setting it back to 7 (xtrtol) made testmode stop twice with 'timestep too small', so testmode keeps trtol = 1 and instead runs 477 cycles in place of 551. The gain bench ran at the 0.5 ns step its tran line implied, and 2 ns gives the same gain codes within 0.01% at a quarter of the CPU. The extracted integ1 first cost 5.85 s a cycle (measured beside two other simulations), because Magic extracts every gate finger as a device and OTA1's 31 transistors came out as 106; OTA1 now has fewer, wider fingers (48 devices). In CI's run of commit 55fdd54 (`.ci/run` on a clean clone, both configurations side by side on the eight cores) the whole run took 3620 s, 60.3 minutes, against 97 minutes for commit 6bbf0c4: just over the 60 minutes asked for, and twice the 30 aimed at. testmode is the critical path. It starts 5 minutes in, after the 24 gain samples, and takes 50 to 55 minutes at trtol = 1, against 39 minutes for mean512 at ss_cold and mean_g8. The start-up runs, which now carry the ramp train, took 12 to 16 minutes in the slots that freed up. The earlier run of commit 3ff56d0, with testmode at xtrtol = 7, took 41.6 minutes but failed when startup stopped at tt.
 
 The controller idles at 5.27 (4.4 uA) uW in the power bench, with dout toggling at every cycle, against 2 uA in the supply-current budget of the plan, and the total stays 44 uW below the limit. Its deck runs without a maximum step, which took the controller's share of the power bench from 13266 to 1353 timepoints.
 

@@ -15,7 +15,7 @@ Each finding of the design review is listed with what covers it now and its late
 | R9 | stab2 in both phases, settle2 | pm_ota2 81.6 / 86.7 / 78.6 degrees, worse phase ph2. settle2 at tt (signoff sim, because `signoff run` skips benches that no row uses): step errors -0.36% and -0.27%. |
 | R10 | measured cost per cycle in the README, CI's run time | see R12 |
 | R11 | model_agreement | not built (the model comes later) |
-| R12 | rusage on mean_g8 over 64 cycles at tt, run alone; mean512 at ss_cold without a maximum step | Not met. 4.67 s a cycle with integ1 extracted and the 0.2 ns step the benches keep (4.11 s on the schematic, 3.48 s before retiming), against 1.4 s. Without the step mean512 at ss_cold stops after 125 cycles with the extracted integ1, and the 64-cycle mean_g8 deck at tt at 3.99 us; attempts on the schematic and the extracted netlist are in the design notes. Listed as simulation_cost. CI took 97 minutes. |
+| R12 | rusage on mean_g8 over 64 cycles at tt, run alone; mean512 at ss_cold without a maximum step | Not met. 3.02 s a cycle with integ1 extracted, a 2 ns maximum step and the board's breakpoint train once the supply has settled (4.27 s over the 64-cycle deck with its ramp train), against 1.4 s (4.67 s with the 0.2 ns step of commit 6bbf0c4). With neither step nor train the modulator stops with 'timestep too small'. With the train of breakpoints every 0.5 ns where the latch decides and no maximum step, mean512 at ss_cold ran through its 576 cycles; mean_g8 at tt ran through with a train of breakpoints every 1 ns, but testmode at ss_cold stopped in the supply ramp, so the benches set 2 ns (design notes, whole modulator). Listed as simulation_cost. CI took 60.3 minutes (commit 55fdd54), against 97 before; testmode at ngspice's trtol of 1 for XSPICE is the critical path. |
 | R13 | quant bench at integ2's common mode at each corner | x2 common mode taken from integ2 in the same deck: 0.503 / 0.515 / 0.488 V (tt / ss_cold / ff_hot, signoff sim). |
 | R14 | quant and stab2 at the crossings | kit cells only in the phase generator. quant_margin at least 72.9 ns and pm_ota2 at least 76.6 degrees at the five crossings (crossings run). |
 | R15 | gain bench with and without 2 mV at one OTA1 input (`--at vos_test=2m`) | No code moved by more than 0.0035% at tt, ss_cold and ff_hot (signoff sim on the merged first integrator, nominal devices). The bench now holds OTA1 in a servo loop until the ramps, so its offset no longer disturbs the slopes. |
