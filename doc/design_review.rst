@@ -253,8 +253,8 @@ Changes to the plan since the review
      - The modulator benches set a 2 ns maximum step in place of 0.2 ns, and the board puts a breakpoint
        every 0.5 ns from 1.5 to 11 ns after each rising clock edge, where ph1 rises and the latch decides,
        so that no step there is longer than about 0.2 ns, and every 0.5 ns through the supply ramp and
-       0.5 us after it. testmode runs 477 cycles in place of 551. The gain bench
-       sets a 2 ns step in place of the 0.5 ns its tran line implied. This changes no circuit.
+       0.5 us after it. testmode runs 477 cycles in place of 551. The gain bench sets a 2 ns step in
+       place of the 0.5 ns its tran line implied. This changes no circuit.
      - minor
      - board, mean512, mean_g8, testmode, power, startup, overload, gain
      - the same benches, and rusage on mean_g8 over 64 cycles at tt
