@@ -3,13 +3,13 @@
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS := $(wildcard signoff/*.toml)
-# The crossings run stays out of CI until its cost is known.
-SIGNOFF_CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(CONFIGS))
+# Every configuration in signoff/ runs in CI; the sweeps outside CI live in sweeps/.
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
 
-.PHONY: all build layout layout-png test unit signoff crossings overload clean
+.PHONY: all build layout layout-png test unit signoff crossings overload settle2 clean
 
 all: build layout
 	signoff sim signoff/modulator.toml mean_g8 --corner tt
@@ -60,10 +60,13 @@ signoff: build layout
 	done; exit $$failed
 
 crossings: build layout
-	signoff run signoff/crossings.toml
+	signoff run sweeps/crossings.toml
 
 overload: build layout
-	signoff sim signoff/modulator.toml overload --corner tt
+	signoff sim sweeps/crossings.toml overload --corner tt
+
+settle2:
+	signoff sim sweeps/crossings.toml settle2 --corner tt
 
 clean:
 	rm -rf build

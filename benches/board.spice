@@ -2,14 +2,15 @@
 
 * Simulator settings of every modulator bench. 1 fF and 1 TOhm on every node give the floating switch nodes
 * a path. Each bench's tran line sets a 2 ns maximum step, which only cuts the longest steps across the quiet
-* part of a cycle and the supply ramp, and the board's breakpoint train below keeps the steps short where the
-* latch decides (design notes, whole modulator).
+* part of a cycle and the supply ramp, and the board's breakpoint trains below keep the steps short through
+* the clock edges (design notes, whole modulator).
 .option cshunt=1e-15 rshunt=1e12
 
 .subckt board vdd vrefp vrefn ibias clk inp inn params: vdiff=0 rsource=100 ramp=0
 * supply
-vsupply supply 0 pwl 0 {ramp > 0 ? 0 : vdd} {ramp > 0 ? ramp : 1n} {vdd}
-rsupply supply vdd 1
+* An ideal source holds vdd, as a regulated supply and its decoupling hold the pin, and the power bench reads
+* its current. Behind 1 Ohm the modulator stopped far more often with 'timestep too small' (design notes).
+vsupply vdd 0 pwl 0 {ramp > 0 ? 0 : vdd} {ramp > 0 ? ramp : 1n} {vdd}
 
 * references
 vrefp_src refp_src 0 0.7
@@ -25,13 +26,15 @@ rbias_shunt ibias 0 100Meg
 vclk_src clk_src 0 pulse 0 {vdd} 78.125n 1n 1n 77.125n 156.25n
 rclk clk_src clk 50
 
-* breakpoint train
-* Five pulses on their own 1 kOhm loads put a breakpoint every 0.5 ns from 1.5 to 11 ns after each rising
-* clock edge. ph1 rises there (3.2 ns after the edge at ss_cold) and the latch and its SR latch decide
-* (4.1 to 5.2 ns at ss_cold). After each breakpoint ngspice restarts at first order with a tenth of the gap,
-* so no step there is longer than about 0.2 ns. With no maximum step and no train, mean_g8 at tt stopped
-* with 'timestep too small' 2.9 ns after an edge; with breakpoints every 1 ns, mean512 at ss_cold still
-* stopped 4.5 ns after one.
+* breakpoint trains
+* A breakpoint every 0.5 ns from the start of each rising clock edge to 11 ns after it, where the clock
+* buffer, the phase gates and the latch switch in turn, and from the start of each falling edge to 3.5 ns
+* after it, where ph2 rises and the flip-flop retimes the decision. Each source puts four breakpoints 0.5 ns
+* apart on its own 1 kOhm load. After each one ngspice restarts at first order with a tenth of the gap, so
+* no step there is longer than about 0.2 ns. A failed Newton attempt inside a long step into one of these
+* edges is never recovered from (design notes).
+vbk0 bk0 0 pulse 0 1 78.125n 0.5n 0.5n 0.5n 156.25n
+rbk0 bk0 0 1k
 vbk1 bk1 0 pulse 0 1 79.625n 0.5n 0.5n 0.5n 156.25n
 rbk1 bk1 0 1k
 vbk2 bk2 0 pulse 0 1 81.625n 0.5n 0.5n 0.5n 156.25n
@@ -42,12 +45,14 @@ vbk4 bk4 0 pulse 0 1 85.625n 0.5n 0.5n 0.5n 156.25n
 rbk4 bk4 0 1k
 vbk5 bk5 0 pulse 0 1 87.625n 0.5n 0.5n 0.5n 156.25n
 rbk5 bk5 0 1k
+vbkf0 bkf0 0 pulse 0 1 156.25n 0.5n 0.5n 0.5n 156.25n
+rbkf0 bkf0 0 1k
+vbkf1 bkf1 0 pulse 0 1 158.25n 0.5n 0.5n 0.5n 156.25n
+rbkf1 bkf1 0 1k
 
 * ramp train
 * While the supply ramps and for 0.5 us after, a breakpoint every 0.5 ns. At about 0.7 V the phases and the
-* latch come tens of nanoseconds after the clock edge, outside the train above: with only the train and a
-* 2 ns maximum step, startup at tt stopped with 'timestep too small' at 6.04 us (0.72 V), 23 ns after an
-* edge, and testmode at ss_cold with no maximum step at 0.677 us, 52 ns after a falling edge.
+* latch come tens of nanoseconds after the clock edge, outside the trains above.
 vbkr bkr 0 pulse 0 1 0 0.5n 0.5n 0.5n 2n {ramp > 0 ? (ramp + 0.5u) / 2n : 1}
 rbkr bkr 0 1k
 

@@ -1,10 +1,10 @@
 power_logic: supply power of the test controller, held in reset and clocked
 * Run by benches/power.py, which places the corner's header, the kit's cells and the controller's netlist
 * (build/testctl.spice, synthesised by the Makefile) ahead of this text. Supply, clock and pins are the
-* board's: VDD through 1 Ohm, 6.4 MHz with 1 ns edges through 50 Ohm, pins through 1 kOhm.
+* board's: VDD from an ideal source whose current is read, 6.4 MHz with 1 ns edges through 50 Ohm, pins
+* through 1 kOhm.
 
-vsupply supply 0 pwl 0 0 1u {vdd}
-rsupply supply vdd 1
+vsupply vdd 0 pwl 0 0 1u {vdd}
 vclk_src clk_src 0 pulse 0 {vdd} 78.125n 1n 1n 77.125n 156.25n
 rclk clk_src clk 50
 
@@ -30,14 +30,14 @@ cdone done 0 10f
 
 .control
 set num_threads=1
-save vdd supply
+save vdd i(vsupply)
 * No maximum step: the controller alone runs through without one, and a 0.2 ns step took ten times the
 * timepoints for a figure 0.09 uW higher.
 tran 156.25n 2.5u
 * 8 cycles from 0.25 us after the ramp ends: four periods of dout
-let supply_current = (supply - vdd) / 1
+let supply_current = -i(vsupply)
 meas tran current avg supply_current from=1.25u to=2.5u
-meas tran level avg supply from=1.25u to=2.5u
+meas tran level avg vdd from=1.25u to=2.5u
 let logic_uw = 1e6 * current * level
 echo "logic_uw = $&logic_uw"
 .endc

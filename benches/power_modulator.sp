@@ -18,12 +18,12 @@ cctl_dout dout 0 8.2f
 
 .control
 set num_threads=1
-save vdd xboard.supply
+save vdd i(v.xboard.vsupply)
 tran 156.25n 20u 0 2n
-* 64 cycles after 64
-let supply_current = xboard.supply - vdd
+* 64 cycles after 64; the board's supply source delivers the current
+let supply_current = -i(v.xboard.vsupply)
 meas tran current avg supply_current from=10u to=20u
-meas tran supply avg xboard.supply from=10u to=20u
+meas tran supply avg vdd from=10u to=20u
 let modulator_uw = 1e6 * current * supply
 echo "modulator_uw = $&modulator_uw"
 .endc

@@ -66,6 +66,16 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Gain bench at a 0.5 ns step it did not need.** `tran 0.5n` with no maximum step given limits the step to 0.5 ns, and x1 runs as straight ramps between the DAC edges. On the extracted integ1 alone (copies of CI's integ1 decks of commit 6bbf0c4) a 2 ns maximum step gave 0.0646% at tt (0.0646% at 0.5 ns), 0.0624% at ss_cold (0.0623%) and 0.1235% at ff_hot (0.1245%), at a quarter of the CPU (74 s against 304 s at tt, beside other runs); 5 ns gave 0.0655% and 10 ns 0.0706% at tt. The gain bench now sets 2 ns.
 - **testmode shortened to 477 cycles.** The abort now comes nine counts into the first count instead of 30, the second entry 0.75 us after the abort instead of 1.5 us, test mode is left between the third and fourth clock edges after the shift ends, and the normal mean after it is taken over 32 cycles from 2.5 us later instead of 64 cycles from 5 us. The deck ran 551 cycles and now runs 477; its checks are the same.
 
+- **The stops traced to a Newton attempt that ngspice never recovers from.** Two stops were captured with every node saved (copies of the decks signoff writes, run in this session). mean_g8 at tt with reltol = 1e-3 and 100 pF with 1 Ohm on vdd stopped at 6.33085 us, 2.7 ns after a rising clock edge, with the StrongARM latch regenerating (outn 0.43 V, outp 0.28 V) on 70 ps steps. mean512 at ff, 1.32 V, -40 C stopped at 3.51592 us, 0.3 ns into the clock's 1 ns rise (clk at 0.39 V), where the clock buffer's first inverter begins to switch, after steps of 0.1 and 0.2 ns from the edge's breakpoint. In both the last accepted solution holds nothing out of range. With itl4 = 50 the second run took the same 40762 iterations to the same stop as with the default of 10. ngspice's source (niiter.c, osdiload.c, read through the search tool) shows why a single failure is final: after a failed Newton attempt the node vector is left at that attempt's last iterate, and the OSDI models, unlike ngspice's own devices, which predict their next point from their stored history, start the next attempt from it, at every smaller step down to the floor. The node that the message names is the first in ngspice's order (vdd, then vrefp once an ideal source held vdd), which fits a spoiled solution rather than a local failure. Which model first returns the bad values was not found: with ideal resistors in place of every rppd, two of six runs still stopped. Fix: steps short enough through the edges that no attempt diverges. The attempts below, each recorded, look for the cheapest setting that does this.
+- **Attempts at one setting for every modulator bench (R24).** Each on copies of the decks signoff writes, integ1 extracted; iterations are ngspice's rusage count.
+  - The kit maintainers' settings (reltol 5e-3, vntol 5e-5, abstol 1e-11, rshunt 1e11). With the board's breakpoint train and 2 ns cap, 64 cycles of mean_g8 at tt ran through in 25804 timepoints and 69656 iterations, against 56811 and 174316 with the settings of commit 55fdd54. Without the train they stopped at 3.36 us (no maximum step), 2.58 us (2 ns cap) and, with 1 nF and 0.1 Ohm on vdd, 1.49 us, each 2.2 to 2.7 ns after a rising edge. Not kept.
+  - Damped decoupling on vdd. 1 nF with 0.1 Ohm at reltol 1e-4, with neither train nor cap: mean_g8 at tt ran its 64 cycles (32645 timepoints, 121678 iterations), and mean512 at ss, 1.08 V, 85 C, slow passives ran its whole 576 cycles (error_pct 0.006%, 1130599 iterations), where the settings of commit 55fdd54 had stopped. At reltol 1e-3 the same decoupling stopped mean512 at that crossing at 11.33 us and at ff, 1.32 V, -40 C at 52.73 us. 100 pF with 1 Ohm at reltol 1e-3 stopped mean_g8 at tt at 6.33 us, and at the slow hot crossing four of six 96-cycle runs (inputs 147 to 152 mV) stopped between 1.8 and 7.1 us; 5 fF more on each of the latch's four inner nodes left four of six stopped. Not kept: the benches hold vdd with an ideal source (below), in parallel with which a decoupling cell does nothing in simulation.
+  - A separate supply branch for the phase generator and the quantizer (2 Ohm from vdd, 50 pF with 1 Ohm): one 64-cycle run at tt at each reltol ran through, the one at 1e-3 where the same deck without the branch had stopped. Not screened further once the supply impedance showed the larger effect.
+  - The board's supply. With 1 mOhm or an ideal source in place of the 1 Ohm, six of six 96-cycle runs at the slow hot crossing ran through at reltol 1e-3, where four of six had stopped. But mean512 then stopped at ff, 1.32 V, -40 C at 3.52 us, 0.3 ns into a clock edge, and at tt at 15.7 us. Kept: the board holds vdd with an ideal source, as a regulated supply and its decoupling hold the pin, and the power benches read the source's current.
+  - Step control, screened on six runs with the ideal supply and reltol 1e-3, three of mean512 at ff, 1.32 V, -40 C over 64 cycles and three at the slow hot crossing over 96 cycles, inputs 149, 150 and 151 mV: trtol 7 (ngspice's default), two stops; trtol 7 with ideal resistors for every rppd, two; trapezoidal integration, two (the cheapest, 44k and 57k iterations); the board's train with the 2 ns cap, one (0.24 ns after an edge, ahead of the train); trtol 3, one; trtol 1, none (108k and 154k iterations against 61k and 84k at trtol 7). A clock edge of 0.1 ns in place of 1 ns left one stop of six at trtol 7 and at trtol 3, each at the very start of a clock edge.
+  - trtol 1 at reltol 1e-3 over whole runs: mean512 stopped at tt at 80.39 us and at ff, 1.08 V, 85 C at 66.02 us, both at the start of a clock edge, and cost up to 3230 iterations a cycle at that crossing. A 0.2 ns maximum step at reltol 1e-3 stopped one of three 64-cycle runs at ff, 1.32 V, -40 C (5.24 us, 2 ns after an edge) at 2340 iterations a cycle. No setting at reltol 1e-3 was kept.
+  - Kept: reltol 1e-4 as the configuration sets it, the ideal supply, the 2 ns cap, and breakpoint trains from the start of each rising clock edge to 11 ns after it and from the start of each falling edge to 3.5 ns after it, where the board of commit 55fdd54 began 1.5 ns after the rising edge and had none at the falling edge (R24 records that breakpoints at both edges took the fast cold crossing through). All six screening runs went through, at 2800 iterations a cycle at the fast cold crossing and 2520 at the slow hot one. The cost a cycle is therefore not cut, and simulation_cost stays open.
+
 - **Modulator benches start from a supply ramp.** A DC operating point of the whole modulator did not converge, because the first integrator has no DC feedback and the latches have balance points. The benches ramp VDD over 1 us, which is how the board powers up as well.
 - **Power bench past its time-out.** The power deck carried the controller's gate netlist (142 kit cells, 37 of them flip-flops), held in reset and clocked, beside the modulator. With the 0.2 ns maximum step it cost more than 50 s of CPU a cycle, and CI's run ended it at its 120-minute time-out before the 128 cycles were done. The power bench is now a command, benches/power.py, that runs two decks at the corner signoff gives: the modulator on its board over 64 cycles after 64 (benches/power_modulator.sp, with the controller's three dout gate inputs as 8.2 fF), and the controller alone, held in reset and clocked from the board's clock with dout toggling at every cycle, over 8 cycles (benches/power_logic.sp). total_uw is their sum. The two share only the supply, the clock and dout. In the CI runs of commits 94c2dde and afbada7 the modulator deck took 9 minutes and the controller deck 6, where the joint deck had not finished in 120, and power_g8 read 81.65 uW (76.30 + 5.36).
 - **Overload bench reported no recovery when the loop had recovered.** After 1.3 FS for 40 cycles even the ideal loop needs about 73 cycles before a 63-bit triangular mean stays within 2% FS, and an 80-cycle window was too short. A plain 64-bit mean also settled one bit off (0.219 against 0.25). The window after the overload is now 100 cycles, and the ideal triangle's own delay is printed beside each recovery.
