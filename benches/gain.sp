@@ -5,7 +5,8 @@ gain: gain codes of the first integrator from four integration slopes
 .param gcode=0 pol=1
 .param vdiff={0.15/(gcode+1)}
 * hold under the servo (th, also in the first-pass measures), then reset phase up to tr, fast ramp tf and slow ramp ts
-.param th=250n tr=2u tf=320n ts=530n
+* The servo makes the operating point the hold's steady state, so nothing moves before th and a short hold will do.
+.param th=20n tr=2u tf=320n ts=530n
 
 * supply and bias
 Vsup sup 0 {vdd}
@@ -88,6 +89,10 @@ Cwxp x1p 0 10f
 * wire load, removed once drawn
 Cwxn x1n 0 10f
 
+* reltol 1e-3 for this deck moves no code's error by more than 0.002% against 1e-4. The direct Newton attempt
+* at the operating point ends in NaN on this circuit before gmin stepping solves it, so noopiter skips the attempt.
+.option reltol=1e-3 noopiter klu
+
 .control
 set num_threads=1
 save v(x1p) v(x1n) v(inp) v(inn) v(vrefp) v(vrefn)
@@ -110,27 +115,27 @@ foreach code 0 1 2 3 4 5 6 7
     alterparam pol=$pol
     alterparam tr=2u
     reset
-    * 2 ns maximum step: x1 runs as straight ramps between the DAC edges (design notes, gain bench cost)
-    tran 0.5n 480n 0 2n
+    * first pass at a 10 ns step, since it only places the ramps
+    tran 0.5n 250n 0 10n
     let x1 = $pol*(v(x1p)-v(x1n))
     let xh = -1
     let xa = -1
     let xb = -1
-    meas tran xh find x1 at=250n
-    meas tran xa find x1 at=380n
-    meas tran xb find x1 at=480n
+    meas tran xh find x1 at=20n
+    meas tran xa find x1 at=150n
+    meas tran xb find x1 at=250n
     let sr = (xb - xa)/100n
-    let trn = 480n + (xstart - xb)/sr
-    if trn < 270n
-      let trn = 270n
+    let trn = 250n + (xstart - xb)/sr
+    if trn < 40n
+      let trn = 40n
     end
-    let xtr = xh + sr*(trn - 250n)
+    let xtr = xh + sr*(trn - 20n)
     let tfn = (xstart + span - xtr)/(-1.25*sr)
     let tsn = span/(-0.75*sr)
     if sr > -0.4e6
       let okall = 0
       echo "code $code polarity $pol: reset-phase slope $&sr V/s, too slow"
-      let trn = 300n
+      let trn = 70n
       let tfn = 100n
       let tsn = 100n
     end
@@ -150,6 +155,7 @@ foreach code 0 1 2 3 4 5 6 7
     alterparam tf=$tfv
     alterparam ts=$tsv
     reset
+    * 2 ns maximum step: x1 runs as straight ramps between the DAC edges (design notes, gain bench cost)
     tran 0.5n $stopv 0 2n
 
     * the window is crossed upwards on the fast ramp and downwards on the slow one, in pol-scaled x1
