@@ -201,6 +201,43 @@ beside this document gives each result.
      - Restated from 65536-sample records at several tones.
      - the model bench (not built yet)
 
+Review of the corners-and-layout landings
+-----------------------------------------
+
+The landings that closed the corners and drew integ1 were read with their benches, configurations, CI
+script and pending list, integ1's LVS report was read, one transient on the extracted integ1 was plotted,
+and the whole modulator was run at the five crossings of the specification's range. The runs that cover
+these findings are named in the review table beside this document.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - The whole modulator stops with 'timestep too small' at two of the five crossings, once inside the
+       breakpoint train and once 0.42 ns after a rising clock edge, ahead of it.
+     - major
+     - Find the cause, or one bench setting with which every modulator bench runs through at the three
+       corners and the five crossings, each attempt recorded.
+     - mean512 at the five crossings (sweeps/crossings.toml), every modulator bench in CI
+   * - R25
+     - CI needs about 60 minutes on eight cores and about six core-hours in all, so on a two-core machine
+       it would take about three hours against its 120 minutes.
+     - major
+     - CI under 90 minutes pinned to two cores, with the cost a cycle reported against 1.4 s.
+     - .ci/run, rusage on mean_g8 over 64 cycles at tt
+   * - R26
+     - The crossings configuration stands in signoff/, though CI runs every configuration there but it,
+       and the modulator configuration lists overload and settle2, which no row uses.
+     - minor
+     - Sweeps outside CI live in sweeps/, and CI's configurations hold only benches that a row uses.
+     - reading
+
 Changes to the plan since the review
 ------------------------------------
 
@@ -258,3 +295,14 @@ Changes to the plan since the review
      - minor
      - board, mean512, mean_g8, testmode, power, startup, overload, gain
      - the same benches, and rusage on mean_g8 over 64 cycles at tt
+   * - C7
+     - The board holds vdd with an ideal source in place of 1 Ohm, and its breakpoint trains run from the
+       start of each rising clock edge to 11 ns after it and from the start of each falling edge to
+       3.5 ns after it. startup runs 116 cycles in place of 140, enough for its 100-cycle row and the 16
+       cycles that set the final common modes. The gain bench holds for 20 ns in place of 250 ns, places
+       its ramps from a first pass at a 10 ns step, and sets reltol 1e-3, KLU and noopiter for itself.
+       The crossings configuration moved to sweeps/, with mean512 added and overload and settle2 moved
+       there. This changes no circuit.
+     - minor
+     - board, power, startup, gain, the configurations
+     - the same benches, the sweep and rusage on mean_g8 over 64 cycles at tt

@@ -17,13 +17,13 @@ drystone-baseband is a second-order hybrid continuous-time/discrete-time sigma-d
 
 ## Results
 
-integ1 (OTA1, the resistor bank and both tuning banks) is drawn, and the benches that instantiate it simulate its Magic-extracted netlist with the rest of the modulator as schematic: gain_error, ota1_offset, mean_g1, function_tt, test_count, startup and power_g8. stab1 and cbank build their circuits from integ1's schematic pieces (stab1 needs OTA1's common-mode loop opened, which the drawn cell does not bring out), so pm_ota1, pm_ota1_cm and the tuning rows are schematic figures, as are the rows of the other blocks. The figures are at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives). They are from `make signoff` in the `.ci/run` of commit 55fdd54 on a clean clone with an empty HOME (3620 s, 60.3 minutes in all on this machine's eight cores; verdicts SIGNOFF PASS for integ1 and SIGNOFF OPEN for the modulator, with the planted Miller fault and the layout fault both caught). signoff labels the modulator's extracted rows 'met on the schematic', because its other cells are not drawn; their decks hold integ1 as Magic extracted it. In that run signoff noted that the operating points of the gain, testmode and startup benches converged only through ngspice's transient fallback. Mismatch rows use 8 fixed seeds. signoff/pending lists every row that is not met or not built, with its reason.
+integ1 (OTA1, the resistor bank and both tuning banks) is drawn, and the benches that instantiate it simulate its Magic-extracted netlist with the rest of the modulator as schematic: gain_error, ota1_offset, mean_g1, function_tt, test_count, startup and power_g8. stab1 and cbank build their circuits from integ1's schematic pieces (stab1 needs OTA1's common-mode loop opened, which the drawn cell does not bring out), so pm_ota1, pm_ota1_cm and the tuning rows are schematic figures, as are the rows of the other blocks. The figures are at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives). They are from `make signoff` in the `.ci/run` of commit c3df20b on a clean clone with an empty HOME, held to six of this machine's eight cores (6387 s, 106.5 minutes; verdicts SIGNOFF PASS for integ1 and SIGNOFF OPEN for the modulator, whose 7 open items of 20 are the pending model and logic rows, with the planted Miller fault and the layout fault both caught). The other two cores ran the sweep below at the same time. signoff labels the modulator's extracted rows 'met on the schematic', because its other cells are not drawn; their decks hold integ1 as Magic extracted it. Mismatch rows use 8 fixed seeds. signoff/pending lists every row that is not met or not built, with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | function_tt: mean at G = 8, 0.25 FS, 512 cycles | 2% FS | 0.32% (one bit of 512) | | | integ1 extracted |
-| mean_g1: mean at G = 1, 0.25 FS, 512 cycles | 2% FS | 0.0058% | 0.0061% | 0.0052% | integ1 extracted |
-| gain_error: worst gain code, 8 samples | 1% | 0.166% | 0.198% | 0.229% | integ1 extracted |
+| mean_g1: mean at G = 1, 0.25 FS, 512 cycles | 2% FS | 0.0058% | 0.0061% | 0.0053% | integ1 extracted |
+| gain_error: worst gain code, 8 samples | 1% | 0.166% | 0.198% | 0.228% | integ1 extracted |
 | gain_error, integ1 alone, nominal devices (signoff/integ1.toml) | 1% | 0.065% | 0.062% | 0.124% | integ1 extracted |
 | pm_ota1 | 55 deg | 69.9 | 73.1 | 62.7 | schematic |
 | pm_ota1_cm | 55 deg | 62.5 | 67.3 | 56.5 | schematic |
@@ -38,7 +38,7 @@ integ1 (OTA1, the resistor bank and both tuning banks) is drawn, and the benches
 | sndr_g1, dr, sfdr_g1, model_agreement | | not built | | | model |
 | logic_bench, reset_test, flow rows | | not built | | | logic |
 
-The block benches were also run once at the crossings of the specification's ranges, outside CI (`make crossings`, signoff/crossings.toml, `signoff run` on commit c2df458 held to three cores, 23 minutes of bench time, verdict SIGNOFF PASS). The five crossings are ss at 1.08 V and 85 C with slow passives (ss_hot_low), ff at 1.08 V and 85 C with fast passives (ff_hot_low), ff at 1.32 V and -40 C with fast passives (ff_cold), ss at 1.08 V and -40 C with fast passives (ss_cold_fastpass) and ff at 1.32 V and 85 C with slow passives (ff_hot_slowpass). Every row held at every crossing, on the schematic with nominal devices. After OTA1 was given fewer, wider fingers for its layout, stab1 was run again at the five crossings (`signoff sim signoff/crossings.toml stab1 --corner C` on the circuit of commit 6bbf0c4), and its two rows below come from those runs. The other rows were not run again at the crossings, and the crossings were not run with the step settings of commit 3ff56d0 on (a 2 ns step for the gain bench, the breakpoint trains and the 2 ns step for startup).
+The block benches were also run at the five crossings of the specification's ranges, outside CI, by `signoff run sweeps/crossings.toml -j 3` (what `make crossings` runs, with three workers held to two cores) on commit 826013b, whose benches equal those of commit c3df20b except the gain deck, with integ1 extracted and nominal devices. The crossings are ss at 1.08 V and 85 C with slow passives (ss_hot_low), ff at 1.08 V and 85 C with fast passives (ff_hot_low), ff at 1.32 V and -40 C with fast passives (ff_cold), ss at 1.08 V and -40 C with fast passives (ss_cold_fastpass) and ff at 1.32 V and 85 C with slow passives (ff_hot_slowpass). Every row below held. mean512 at the crossings was started in that sweep (ss_hot_low, ff_hot_low and ff_cold) and as `signoff sim sweeps/crossings.toml mean512 --corner C` in clean clones (ss_cold_fastpass and ff_hot_slowpass), shared two cores with CI for most of an hour, and had not finished when this session ended, so its row is left empty and R24 stays open. The overload and settle2 benches were not run again.
 
 | Row | ss_hot_low | ff_hot_low | ff_cold | ss_cold_fastpass | ff_hot_slowpass |
 |---|---|---|---|---|---|
@@ -47,8 +47,8 @@ The block benches were also run once at the crossings of the specification's ran
 | pm_ota2 (deg) | 77.8 | 76.6 | 86.3 | 80.9 | 82.8 |
 | quant_margin (ns) | 73.7 | 75.4 | 76.4 | 72.9 | 76.2 |
 | rc_tune_low / rc_tune_high (%) | -36.4 / 27.3 | -36.4 / 27.3 | -36.4 / 27.3 | -36.4 / 27.3 | -36.4 / 27.3 |
-| gain_error (%) | 0.136 | 0.153 | 0.072 | 0.083 | 0.086 |
-| startup (cycles) | 66 | 62 | 62 | 69 | 62 |
+| gain_error (%), integ1 extracted | 0.136 | 0.223 | 0.077 | 0.077 | 0.117 |
+| startup (cycles) | 68 | 60 | 62 | 68 | 62 |
 
 The phase generator gives 0.56 ns of non-overlap and 0.38 ns of lag of ph1d and ph2d at ff_cold, against 0.5 and 0.3 ns in the timing budget.
 
@@ -72,9 +72,13 @@ The picture below is made from the GDS by `make layout-png` (scripts/layout_png.
 
 `make overload` runs the modulator at G = 1 with 1.3 FS for 40 cycles and then back at 0.25 FS, and later changes the gain code from 0 to 7 at 18.75 mV through the board's 1 kOhm pins. At tt (`signoff sim signoff/modulator.toml overload --corner tt` on commit c2df458, schematic) the 63-bit triangular mean of the bitstream was back within 2% FS and stayed there 76 cycles after the input returned, of which 57 cycles are the filter's own delay, so the loop itself needs about 19 cycles. After the gain change it took 53 cycles, of which 50 are the filter's. During the overload x1 reached 0.98 V and x2 1.10 V differential, and OTA1's outputs sat at their rails. The run was not repeated at the other corners.
 
-### Simulation cost
+### Simulation cost and the simulator's stops
 
-The cost of a modulator cycle is measured on mean_g8 at tt over 64 cycles, run alone with ngspice's `rusage` on a copy of the deck that signoff writes, shortened to 10 us (outside CI).
+The whole modulator stops now and then with 'timestep too small' (trouble with node vdd), at random clock edges and more often at the crossings of the specification's range. Captured stops came as the clock buffer's first inverter began to switch 0.3 ns into a clock edge at ff, 1.32 V, -40 C, and as the StrongARM latch regenerated 2.7 ns after an edge at tt, with nothing out of range in the last accepted solution. ngspice does not return to that solution after a failed Newton attempt, and the OSDI models start the next, shorter attempt from the failed one's last iterate, so one attempt that diverges on a long step into an edge ends the run whatever the step falls to. The design notes (whole modulator) record each attempt at one setting for all the modulator benches. Every setting at reltol 1e-3 stopped somewhere: trtol 7, 3 or 1, trapezoidal integration, a 0.2 ns maximum step, ideal resistors in place of every rppd, and a 0.1 ns clock edge. The kit maintainers' settings (reltol 5e-3, vntol 5e-5, abstol 1e-11, rshunt 1e11) stopped without the breakpoint train. Damped decoupling on vdd (1 nF with 0.1 Ohm, or 100 pF with 1 Ohm) and a separate branch for the phase generator and the quantizer moved the stops. An ideal source on vdd in place of the board's 1 Ohm removed most of them at the slow hot crossing.
+
+The benches now keep reltol 1e-4 and the 2 ns maximum step, the board holds vdd with an ideal source (as a regulated supply and its decoupling hold the pin), and its breakpoint trains run from the start of each rising clock edge to 11 ns after it and from the start of each falling edge to 3.5 ns after it, so that no step through an edge is longer than about 0.2 ns. All six screening runs at the two crossings that stopped before went through with this setting, and so did the runs named under Results. The cost a cycle is not cut, and signoff/pending keeps simulation_cost.
+
+The cost of a modulator cycle is measured on mean_g8 at tt over 64 cycles with ngspice's `rusage` on a copy of the deck that signoff writes, shortened to 10 us (outside CI). The last two rows were run in this session beside three and six other simulations on the eight cores, so their CPU seconds run high, and their timepoints and iterations are what compare.
 
 | Circuit | Maximum step | Timepoints | Iterations | CPU | A cycle |
 |---|---|---|---|---|---|
@@ -85,10 +89,12 @@ The cost of a modulator cycle is measured on mean_g8 at tt over 64 cycles, run a
 | The deck of commit 6bbf0c4 with the board's breakpoint train of commit 3ff56d0 | none | 37777 | 133648 | 190.8 s | 2.98 s |
 | The same with the 2 ns step, as the benches of commit 3ff56d0 run | 2 ns | 40884 | 139978 | 193.0 s | 3.02 s |
 | The same with the ramp train of commit 86b5086 too, as the benches of commit 55fdd54 run | 2 ns | 56817 | 174222 | 273.0 s | 4.27 s |
+| The benches of commit 55fdd54, run again in this session | 2 ns | 56811 | 174316 | 273.6 s | 4.28 s |
+| Ideal supply and trains at both clock edges, as the benches of commit c3df20b run | 2 ns | 57208 | 172252 | 364.9 s | 5.70 s |
 
-With no maximum step the modulator stops with 'timestep too small', where Newton fails on a long step into a fast event and never converges again: the 64-cycle mean_g8 deck at tt with the extracted integ1 at 3.99 us, 2.9 ns after a rising clock edge, and mean512 at ss_cold after 125 cycles. The benches now set a 2 ns maximum step, which only cuts the longest steps across the quiet part of a cycle and the supply ramp, and the board puts a breakpoint every 0.5 ns from 1.5 to 11 ns after each rising clock edge, where ph1 rises and the latch decides, so that no step there is longer than about 0.2 ns, and every 0.5 ns through the supply ramp, where at about 0.7 V the latch decides tens of nanoseconds after the edge. With that, mean512 at ss_cold, mean_g8 at tt and the other modulator benches ran through, and their figures agree with the 0.2 ns runs (design notes, whole modulator, where the runs that stopped are listed too). The cost fell from 4.67 to 3.02 s a cycle once the supply has settled, still over the budget of 1.4 s. The ramp train, added after CI's run of commit 3ff56d0 stopped in startup's supply ramp, costs about 80 s once in every bench, which the 64-cycle deck shows as 4.27 s a cycle, and signoff/pending lists it as simulation_cost.
+The gain bench now costs about a third of what it did: 35.7 s a run at tt against 101 s (design notes, gain bench), with every code within 0.0013 points of its former figure. It runs 27 times in CI.
 
-Two more causes of CI's run time were found. With any XSPICE instance in the circuit ngspice lowers trtol from 7 to 1, which doubles testmode's timepoints a cycle. Setting it back to 7 (xtrtol) made testmode stop twice with 'timestep too small', so testmode keeps trtol = 1 and instead runs 477 cycles in place of 551. The gain bench ran at the 0.5 ns step its tran line implied, and 2 ns gives the same gain codes within 0.01% at a quarter of the CPU. The extracted integ1 first cost 5.85 s a cycle (measured beside two other simulations), because Magic extracts every gate finger as a device and OTA1's 31 transistors came out as 106; OTA1 now has fewer, wider fingers (48 devices). In CI's run of commit 55fdd54 (`.ci/run` on a clean clone, both configurations side by side on the eight cores) the whole run took 3620 s, 60.3 minutes, against 97 minutes for commit 6bbf0c4: just over the 60 minutes asked for, and twice the 30 aimed at. testmode is the critical path. It starts 5 minutes in, after the 24 gain samples, and takes 50 to 55 minutes at trtol = 1, against 39 minutes for mean512 at ss_cold and mean_g8. The start-up runs, which now carry the ramp train, took 12 to 16 minutes in the slots that freed up. The earlier run of commit 3ff56d0, with testmode at xtrtol = 7, took 41.6 minutes but failed when startup stopped at tt.
+In that CI run the critical path was testmode, at 78 to 82 minutes a corner at ngspice's trtol of 1, then mean512 at 57 to 60 minutes a corner and mean_g8 at 43 minutes. The 50 runs add up to 563 minutes of bench time, measured from each run folder's files, so on a two-core machine CI would take about four and a half hours by estimate, against its 120-minute limit and the 90 minutes asked for. `taskset -c 0,1 bash .ci/run` was not run, because it would not finish within this session. Unpinned on eight cores the critical path stays testmode, so CI should take about 90 minutes here, against 60.3 minutes for commit 55fdd54. Each mean512 run took 57 to 60 minutes against 39 in that earlier run. The iteration counts did not grow, and the reason for the longer runs was not found. signoff/pending lists simulation_cost with these figures.
 
 The controller idles at 5.27 (4.4 uA) uW in the power bench, with dout toggling at every cycle, against 2 uA in the supply-current budget of the plan, and the total stays 44 uW below the limit. Its deck runs without a maximum step, which took the controller's share of the power bench from 13266 to 1353 timepoints.
 
@@ -100,13 +106,14 @@ OTA1's input-referred noise is an estimate from .noise of the OTA alone (57 nV/r
 |---|---|
 | `make` | Builds the controller netlists and runs the modulator at G = 8 and tt (`signoff sim signoff/modulator.toml mean_g8 --corner tt`), printing its figures |
 | `make test` | Builds everything from source and runs the project's own tests |
-| `make signoff` | Draws integ1, then runs `signoff run` on every configuration in signoff/ but the crossings, integ1 and the modulator side by side (this is what CI runs after `make test`) |
-| `make crossings` | Runs the block benches at the five corner crossings (signoff/crossings.toml), outside CI |
-| `make overload` | Runs the overload and gain-change bench at tt, outside CI |
+| `make signoff` | Draws integ1, then runs `signoff run` on every configuration in signoff/, integ1 and the modulator side by side (this is what CI runs after `make test`) |
+| `make crossings` | Runs the block benches and mean512 at the five corner crossings (sweeps/crossings.toml), outside CI |
+| `make overload` | Runs the overload and gain-change bench at tt (sweeps/crossings.toml), outside CI |
+| `make settle2` | Runs integ2's settling bench at tt (sweeps/crossings.toml), outside CI |
 | `make layout` | Draws integ1 with KLayout into build/layout/integ1.gds (never committed) |
 | `make layout-png` | Renders that GDS to doc/integ1_layout.png |
 
-The test command is `make test`. CI (`.ci/run`) installs what it needs, runs `make test`, prints the pending list and runs `make signoff`. The crossings stay outside CI because they add about 23 minutes of bench time, most of it five start-up runs.
+The test command is `make test`. CI (`.ci/run`) installs what it needs, runs `make test`, prints the pending list and runs `make signoff`. The sweeps in sweeps/ stay outside CI, because mean512 alone takes about 45 CPU-minutes at each crossing.
 
 ## Tools
 
@@ -132,6 +139,7 @@ signoff judges the design against the specification's locked rows. Only a run wh
 | benches/ | ngspice testbenches, one per bench of signoff/modulator.toml, except power: benches/power.py runs two decks, the modulator's and the controller's, and adds their power |
 | layout/ | the KLayout scripts that draw integ1: one file per block (rbank, ota1, both tuning banks), integ1.py joining them, and kit.py with the layers and drawing calls |
 | scripts/ | the controller's synthesis script, its netlist writer and the layout picture script |
-| signoff/ | the configurations (modulator, integ1, crossings), the copies of the locked limits, and the pending list |
+| signoff/ | the configurations that CI runs (modulator, integ1), the copies of the locked limits, and the pending list |
+| sweeps/ | the configuration of the runs outside CI: the five crossings, and the benches that no row uses (overload, settle2) |
 | tests/ | tests of the project's scripts (their inputs in tests/cases/), and the planted faults (a circuit fault and a layout fault) |
 | doc/ | design review, review table, design notes and the layout picture |

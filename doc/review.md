@@ -1,6 +1,6 @@
 # Review table
 
-Each finding of the design review is listed with what covers it now and its latest result. Figures come from the `signoff run` of both configurations in the `.ci/run` of commit 6bbf0c4 on a clean clone unless another run is named, with nominal devices unless samples are named. integ1 is drawn, and gain, ota1_offset, mean512, mean_g8, testmode, startup and power simulate its extracted netlist. stab1, stab2, cbank and quant simulate schematics. Runs named "signoff sim" were made with `signoff sim signoff/modulator.toml BENCH` on the same circuits while designing, outside CI.
+Each finding of the design review is listed with what covers it now and its latest result. Figures come from the `signoff run` of both configurations in the `.ci/run` of commit 6bbf0c4 on a clean clone unless another run is named, with nominal devices unless samples are named. integ1 is drawn, and gain, ota1_offset, mean512, mean_g8, testmode, startup and power simulate its extracted netlist. stab1, stab2, cbank and quant simulate schematics. Rows R12, R15 and R24 to R26 name the runs of commit c3df20b that they quote. Runs named "signoff sim" were made with `signoff sim signoff/modulator.toml BENCH` on the same circuits while designing, outside CI.
 
 | Id | Covered by | Latest result |
 |---|---|---|
@@ -15,10 +15,10 @@ Each finding of the design review is listed with what covers it now and its late
 | R9 | stab2 in both phases, settle2 | pm_ota2 81.6 / 86.7 / 78.6 degrees, worse phase ph2. settle2 at tt (signoff sim, because `signoff run` skips benches that no row uses): step errors -0.36% and -0.27%. |
 | R10 | measured cost per cycle in the README, CI's run time | see R12 |
 | R11 | model_agreement | not built (the model comes later) |
-| R12 | rusage on mean_g8 over 64 cycles at tt, run alone; mean512 at ss_cold without a maximum step | Not met. 3.02 s a cycle with integ1 extracted, a 2 ns maximum step and the board's breakpoint train once the supply has settled (4.27 s over the 64-cycle deck with its ramp train), against 1.4 s (4.67 s with the 0.2 ns step of commit 6bbf0c4). With neither step nor train the modulator stops with 'timestep too small'. With the train of breakpoints every 0.5 ns where the latch decides and no maximum step, mean512 at ss_cold ran through its 576 cycles; mean_g8 at tt ran through with a train of breakpoints every 1 ns, but testmode at ss_cold stopped in the supply ramp, so the benches set 2 ns (design notes, whole modulator). Listed as simulation_cost. CI took 60.3 minutes (commit 55fdd54), against 97 before; testmode at ngspice's trtol of 1 for XSPICE is the critical path. |
+| R12 | rusage on mean_g8 over 64 cycles at tt; mean512 at every corner and crossing | Not met. 172252 iterations over the 64-cycle deck with the board of commit c3df20b (ideal supply, trains at both clock edges, 2 ns maximum step), against 174316 with the board of commit 55fdd54, both run in this session beside other simulations, so about 4.3 s a cycle when run alone by the iteration count of commit 55fdd54's deck, against 1.4 s. Every cheaper setting tried stopped with 'timestep too small' (design notes, whole modulator). Listed as simulation_cost. |
 | R13 | quant bench at integ2's common mode at each corner | x2 common mode taken from integ2 in the same deck: 0.503 / 0.515 / 0.488 V (tt / ss_cold / ff_hot, signoff sim). |
 | R14 | quant and stab2 at the crossings | kit cells only in the phase generator. quant_margin at least 72.9 ns and pm_ota2 at least 76.6 degrees at the five crossings (crossings run). |
-| R15 | gain bench with and without 2 mV at one OTA1 input (`--at vos_test=2m`) | No code moved by more than 0.0035% at tt, ss_cold and ff_hot (signoff sim on the merged first integrator, nominal devices). The bench now holds OTA1 in a servo loop until the ramps, so its offset no longer disturbs the slopes. |
+| R15 | gain bench with and without 2 mV at one OTA1 input (`--at vos_test=2m`) | No code moved by more than 0.0035% at tt, ss_cold and ff_hot (signoff sim on the merged first integrator, nominal devices). The bench now holds OTA1 in a servo loop until the ramps, so its offset no longer disturbs the slopes. With the gain deck of commit c3df20b (20 ns hold, reltol 1e-3, KLU, noopiter), 2 mV against 1 nV on the same schematic pieces moved no code by more than 0.0017, 0.0008 and 0.0041 points at tt, ss_cold and ff_hot (`signoff sim signoff/modulator.toml gain --samples 0 --at vos_test=...`, this session). |
 | R16 | stab1 dc_gain_db over a 0.3 V swing per side, beside gain_error | dc_gain_db 75.3 / 75.5 / 71.9 dB over the swing (tt / ss_cold / ff_hot, `signoff sim` of stab1 after OTA1 got fewer fingers), below the 72 dB budget only at ff_hot. gain_error on the extracted integ1 stays under 0.6% at every corner (R3), so OTA1's gain was not raised. |
 | R17 | the model rows | not built (the model comes later) |
 | R18 | mean512, mean_g8, testmode, startup and overload sample at kT + T/2 | In each deck saving starts at T/2, so the once-a-cycle grid falls on the clock's rising edge. mean_g1 and function_tt as in the README. |
@@ -27,6 +27,9 @@ Each finding of the design review is listed with what covers it now and its late
 | R21 | rusage on mean_g8, mean512 at ss_cold | as R12. The phase generator holds four kit delay cells, the fewest that give 0.3 ns of lag and 0.5 ns of non-overlap at ff, 1.32 V and -40 C. OTA1 has 48 extracted devices in place of 106. |
 | R22 | quant margin_ns to the fall of ph1, q as it reaches integ2 | as R2 |
 | R23 | model bench | not built (the model comes later) |
+| R24 | mean512 at the five crossings (sweeps/crossings.toml), every modulator bench in CI, the attempts in the design notes | Not met. With the board of commit c3df20b every modulator bench ran through at the three corners in CI (6387 s on six cores), and the six screening runs at the fast cold and slow hot crossings went through, but no setting was shown to remove the stops, and mean512 at the five crossings did not finish in this session (README, crossings). Every attempt is in the design notes, including the finding that ngspice restarts a failed Newton attempt from its last iterate. |
+| R25 | .ci/run, rusage on mean_g8 over 64 cycles at tt | Not met. CI of commit c3df20b took 106.5 minutes on six cores, and its 563 minutes of bench time would take about four and a half hours on two cores by estimate. The gain bench costs a third of what it did; the modulator's cost a cycle did not fall. |
+| R26 | reading | signoff/ holds only the modulator and integ1 configurations, which CI runs; the crossings, overload and settle2 live in sweeps/crossings.toml with make targets. overload and settle2 are no longer listed in signoff/modulator.toml. |
 | S1 | logic bench with a DC reading | dc_read is in rtl/testctl.sv. The logic bench is not built yet, so no run covers it. |
 | S2 | project row ota1_offset, 8 samples at every corner | worst sample 1.50 / 1.46 / 1.49 mV against 3 mV, on the extracted integ1. With 8 samples this is not a 3-sigma bound. |
 | S3 | gain bench thresholds mirrored about differential zero for the reversed input | in the bench. gain_error as under R3. |
