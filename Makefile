@@ -65,7 +65,7 @@ crossings: build layout
 overload: build layout
 	signoff sim sweeps/crossings.toml overload --corner tt
 
-settle2:
+settle2: build layout
 	signoff sim sweeps/crossings.toml settle2 --corner tt
 
 clean:

@@ -9,8 +9,9 @@ The figure is the sum of two transients at the corner that signoff gives:
   board's clock, with dout toggling at every cycle, averaged over 8 cycles.
 
 The two share nothing but the supply, the clock and dout. The clock and dout are driven, so their
-edges are the same in both runs, and both supplies are ideal sources whose current is read. Running the controller in its own transient keeps its 37 flip-flops out of the
-modulator's 128 cycles, which would cost about ten times as much.
+edges are the same in both runs, and both supplies are ideal sources whose current is read. Running
+the controller in its own transient keeps its 37 flip-flops out of the modulator's 128 cycles, which
+would cost about ten times as much.
 
 Prints modulator_uw, logic_uw and total_uw. Exits non-zero when either simulation fails or does not print
 its figure.
