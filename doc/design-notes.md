@@ -64,6 +64,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **testmode's extra timepoints: ngspice lowers trtol when XSPICE instances are present.** Over 3 us of the mean_g8 deck at tt with no maximum step (copies of the deck CI wrote at commit 6bbf0c4, run in this session), the modulator alone took 8702 timepoints. One adc_bridge on a node of its own, connected to nothing else, took it to 17260, whatever its input level; `.option trtol=7` left 17260, because ngspice overrides it for 'A' devices; trtol = 1 without the bridge gave 17264; and `set xtrtol=7` with the bridge gave 8694. With xtrtol = 7 testmode stopped with 'timestep too small' twice, once at ss_cold at 0.677 us in the supply ramp (before the 2 ns cap) and once in CI's run of commit 86b5086 at tt at 20.313 us, 0.36 ns into a falling clock edge where the steps were already short after the clock's breakpoint, with 'cause unrecorded'. The other modulator benches, which have no XSPICE instance, never stopped with trtol = 7 and the train. testmode therefore keeps ngspice's trtol of 1 and its doubled timepoints, and that run of CI was stopped.
 - **The 0.2 ns maximum step replaced by a 2 ns cap and a breakpoint train.** With no maximum step the stops come where Newton fails on a long step into a fast event and never converges again, down to a 2e-19 s step. Runs on copies of CI's decks of commit 6bbf0c4 (extracted integ1), each over the bench's whole length unless it stopped: mean_g8 at tt with no maximum step stopped at 3.987 us, 2.9 ns after a rising clock edge. A probe at ss_cold put ph1's rise 3.15 ns after the edge, the latch outputs at 4.1 to 4.8 ns and the SR latch at 4.3 to 5.2 ns. Breakpoints every 1 ns from 1 to 12 ns after each rising edge took mean_g8 at tt (0.324%) and mean512 at ff_hot (0.0053%) through, but mean512 at ss_cold stopped at 13.83 us, 4.5 ns after an edge; a 1 mOhm supply stopped at 2.11 us, and at 64.30 us with that train, again 4.5 ns after an edge. Breakpoints every 1 ns from 2.5 to 9.5 ns took mean512 at ss_cold through (0.006%), and so did breakpoints every 0.5 ns from 1.5 to 11 ns (0.0061%, against 0.0059% with the 0.2 ns step). With that train and no cap, testmode at ss_cold stopped at 0.677 us, in the supply ramp, 52 ns after a falling clock edge, where at about 0.73 V the phases come late and outside the train. Accepted steps over 64 cycles at tt reach 30.7 ns across the quiet part of the cycle, and 1110 of 28136 are longer than 2 ns, so a 2 ns cap adds about 3600 timepoints (13%). With the cap, testmode at ss_cold ran through the ramp (3 us) and startup at ss_cold through its whole 22 us. The modulator benches now set a 2 ns maximum step and the board carries the train of 0.5 ns breakpoints (benches/board.spice). In CI's run of commit 3ff56d0 (41.6 minutes, verdict SIGNOFF FAIL for the modulator on this one run) startup at tt still stopped at 6.04 us, in its 10 us supply ramp at 0.72 V, 23 ns after a rising edge, where the phases and the latch come late and outside the train. The board now also puts a breakpoint every 0.5 ns through the whole supply ramp and 0.5 us after it (the ramp train), so the ramp runs at about the steps the 0.2 ns maximum step gave it. The stops are not explained; the train and the cap make them rarer, and a stop in CI shows as a run with no figure, never as a pass.
 - **Gain bench at a 0.5 ns step it did not need.** `tran 0.5n` with no maximum step given limits the step to 0.5 ns, and x1 runs as straight ramps between the DAC edges. On the extracted integ1 alone (copies of CI's integ1 decks of commit 6bbf0c4) a 2 ns maximum step gave 0.0646% at tt (0.0646% at 0.5 ns), 0.0624% at ss_cold (0.0623%) and 0.1235% at ff_hot (0.1245%), at a quarter of the CPU (74 s against 304 s at tt, beside other runs); 5 ns gave 0.0655% and 10 ns 0.0706% at tt. The gain bench now sets 2 ns.
+- **Controller power deck stopped at ss_cold.** With the ideal supply, the controller's deck of the power bench (benches/power_logic.sp, no maximum step and no breakpoint train) stopped with 'timestep too small' (trouble with node clk) at 0.525 us, in its 1 us supply ramp, in the one run made at ss_cold (outside CI, where the power row is judged at tt only). Not mended yet; the modulator deck's ramp train is the fix to try.
 - **Gain bench at 27 runs a CI.** With 8 samples at three corners and the three nominal runs of integ1 alone, the gain bench was about 45 CPU-minutes of CI, 101 s a run at tt (rusage summed over the 32 transients of one run: 21555 timepoints, 69104 iterations). The hold under the servo went from 250 to 20 ns, because the servo makes the operating point the hold's steady state and x1 sits still until the hold ends. The first pass, which only places the ramps, runs at a 10 ns step. The deck sets reltol 1e-3, and KLU in place of Sparse 1.3. Its operating point took about 490 iterations each time, because the direct Newton attempt ends with NaN on vdd before gmin stepping solves it, so the deck sets noopiter. A run at tt then took 13922 timepoints, 46977 iterations and 35.7 s, of which KLU saves about 29 s (64.9 s without it). On integ1 alone with nominal devices the worst code moved from 0.0646 to 0.0652% at tt, 0.0624 to 0.0624% at ss_cold and 0.1235 to 0.1237% at ff_hot, no code by more than 0.0013 points, and offset_mv by under 0.001 mV. With 2 mV at one OTA1 input against a run with 1 nV on the same schematic pieces, no code moved by more than 0.0041 points at any corner. A 4 ns step in the main pass moved code 0 at ff_hot by 0.023 points and was not kept, nor were shorter averaging windows (0.02 points).
 - **testmode shortened to 477 cycles.** The abort now comes nine counts into the first count instead of 30, the second entry 0.75 us after the abort instead of 1.5 us, test mode is left between the third and fourth clock edges after the shift ends, and the normal mean after it is taken over 32 cycles from 2.5 us later instead of 64 cycles from 5 us. The deck ran 551 cycles and now runs 477; its checks are the same.
 
