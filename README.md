@@ -38,7 +38,7 @@ integ1 (OTA1, the resistor bank and both tuning banks) is drawn, and the benches
 | sndr_g1, dr, sfdr_g1, model_agreement | | not built | | | model |
 | logic_bench, reset_test, flow rows | | not built | | | logic |
 
-The block benches were also run at the five crossings of the specification's ranges, outside CI, by `signoff run sweeps/crossings.toml -j 3` (what `make crossings` runs, with three workers held to two cores) on commit 826013b, whose benches equal those of commit c3df20b except the gain deck, with integ1 extracted and nominal devices. The crossings are ss at 1.08 V and 85 C with slow passives (ss_hot_low), ff at 1.08 V and 85 C with fast passives (ff_hot_low), ff at 1.32 V and -40 C with fast passives (ff_cold), ss at 1.08 V and -40 C with fast passives (ss_cold_fastpass) and ff at 1.32 V and 85 C with slow passives (ff_hot_slowpass). Every row below held. mean512 ran in that sweep at ss_hot_low, at ff_hot_low, and as `signoff sim sweeps/crossings.toml mean512 --corner C` in clean clones of commit c3df20b at ss_cold_fastpass and ff_hot_slowpass, sharing two cores with CI for most of an hour. All four ran through, including ss_hot_low and ff_hot_low, where the board of commit 55fdd54 had stopped. The run at ff_cold had not finished when this session ended, so the sweep has no verdict and R24 stays open. Outside CI, the power bench at ss_cold (`signoff sim signoff/modulator.toml power --corner ss_cold`) failed: its modulator deck gave 57.24 uW, but the controller's own deck stopped with 'timestep too small' at 0.525 us, in its supply ramp, where that deck has neither maximum step nor breakpoint train. Its row is judged at tt only, where it passed in CI. At ff_hot the bench gave 97.16 uW (83.79 + 13.37). mean_g8 was not run at ss_cold or ff_hot. The overload and settle2 benches were not run again.
+The block benches were also run at the five crossings of the specification's ranges, outside CI, by `signoff run sweeps/crossings.toml -j 3` (what `make crossings` runs, with three workers held to two cores) on commit 826013b, whose benches equal those of commit c3df20b except the gain deck, with integ1 extracted and nominal devices. The crossings are ss at 1.08 V and 85 C with slow passives (ss_hot_low), ff at 1.08 V and 85 C with fast passives (ff_hot_low), ff at 1.32 V and -40 C with fast passives (ff_cold), ss at 1.08 V and -40 C with fast passives (ss_cold_fastpass) and ff at 1.32 V and 85 C with slow passives (ff_hot_slowpass). Every row below held. mean512 ran in that sweep at ss_hot_low, ff_hot_low and ff_cold, and as `signoff sim sweeps/crossings.toml mean512 --corner C` in clean clones of commit c3df20b at ss_cold_fastpass and ff_hot_slowpass, sharing two cores with CI for most of an hour. All five ran through, including ss_hot_low and ff_hot_low, where the board of commit 55fdd54 had stopped. The sweep's verdict is SIGNOFF FAIL (8297 s), only because its own copies of the runs at ss_cold_fastpass and ff_hot_slowpass were ended by hand once the separate runs had given those figures. One run at each crossing shows no more than that the stops have become rarer, so R24 stays open. Outside CI, the power bench at ss_cold (`signoff sim signoff/modulator.toml power --corner ss_cold`) failed: its modulator deck gave 57.24 uW, but the controller's own deck stopped with 'timestep too small' at 0.525 us, in its supply ramp, where that deck has neither maximum step nor breakpoint train. Its row is judged at tt only, where it passed in CI. At ff_hot the bench gave 97.16 uW (83.79 + 13.37). mean_g8 was not run at ss_cold or ff_hot. The overload and settle2 benches were not run again.
 
 | Row | ss_hot_low | ff_hot_low | ff_cold | ss_cold_fastpass | ff_hot_slowpass |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ The block benches were also run at the five crossings of the specification's ran
 | rc_tune_low / rc_tune_high (%) | -36.4 / 27.3 | -36.4 / 27.3 | -36.4 / 27.3 | -36.4 / 27.3 | -36.4 / 27.3 |
 | gain_error (%), integ1 extracted | 0.136 | 0.223 | 0.077 | 0.077 | 0.117 |
 | startup (cycles) | 68 | 60 | 62 | 68 | 62 |
-| mean_g1: mean512 error (% FS) | 0.0059 | 0.0050 | not finished | 0.0048 | 0.0063 |
+| mean_g1: mean512 error (% FS) | 0.0059 | 0.0050 | 0.0052 | 0.0048 | 0.0063 |
 
 The phase generator gives 0.56 ns of non-overlap and 0.38 ns of lag of ph1d and ph2d at ff_cold, against 0.5 and 0.3 ns in the timing budget.
 

@@ -27,7 +27,7 @@ Each finding of the design review is listed with what covers it now and its late
 | R21 | rusage on mean_g8, mean512 at ss_cold | as R12. The phase generator holds four kit delay cells, the fewest that give 0.3 ns of lag and 0.5 ns of non-overlap at ff, 1.32 V and -40 C. OTA1 has 48 extracted devices in place of 106. |
 | R22 | quant margin_ns to the fall of ph1, q as it reaches integ2 | as R2 |
 | R23 | model bench | not built (the model comes later) |
-| R24 | mean512 at the five crossings (sweeps/crossings.toml), every modulator bench in CI, the attempts in the design notes | Not met. The controller's power deck at ss_cold, run outside CI, stopped in its supply ramp (README). With the board of commit c3df20b every modulator bench ran through at the three corners in CI (6387 s on six cores), and the six screening runs at the fast cold and slow hot crossings went through, but no setting was shown to remove the stops, and mean512 ran through at ss_hot_low (0.0059%, where it had stopped before), ff_hot_low (0.0050%, where it had stopped too), ss_cold_fastpass (0.0048%) and ff_hot_slowpass (0.0063%), while ff_cold had not finished at the end of this session (README, crossings). Every attempt is in the design notes, including the finding that ngspice restarts a failed Newton attempt from its last iterate. |
+| R24 | mean512 at the five crossings (sweeps/crossings.toml), every modulator bench in CI, the attempts in the design notes | Not met. The controller's power deck at ss_cold, run outside CI, stopped in its supply ramp (README). With the board of commit c3df20b every modulator bench ran through at the three corners in CI (6387 s on six cores), and the six screening runs at the fast cold and slow hot crossings went through, but no setting was shown to remove the stops, and mean512 ran through at all five crossings: ss_hot_low 0.0059% and ff_hot_low 0.0050%, where it had stopped before, ff_cold 0.0052%, ss_cold_fastpass 0.0048% and ff_hot_slowpass 0.0063% (README, crossings). One run each does not show the stops gone. Every attempt is in the design notes, including the finding that ngspice restarts a failed Newton attempt from its last iterate. |
 | R25 | .ci/run, rusage on mean_g8 over 64 cycles at tt | Not met. CI of commit c3df20b took 106.5 minutes on six cores, and its 563 minutes of bench time would take about four and a half hours on two cores by estimate. The gain bench costs a third of what it did; the modulator's cost a cycle did not fall. |
 | R26 | reading | signoff/ holds only the modulator and integ1 configurations, which CI runs; the crossings, overload and settle2 live in sweeps/crossings.toml with make targets. overload and settle2 are no longer listed in signoff/modulator.toml. |
 | S1 | logic bench with a DC reading | dc_read is in rtl/testctl.sv. The logic bench is not built yet, so no run covers it. |
