@@ -4,6 +4,12 @@ power_logic: supply power of the test controller, held in reset and clocked
 * board's: VDD from an ideal source whose current is read, 6.4 MHz with 1 ns edges through 50 Ohm, pins
 * through 1 kOhm.
 
+* A 2 ns maximum step on tran: with none this deck stopped with 'timestep too small' at ss_cold in its
+* supply ramp. trtol stays at ngspice's 7, not the modulator board's 56, which gave 3.15 uW against 3.42 uW
+* there. KLU in place of Sparse 1.3: with 6760 equations the factorisation took 652 of 800 s at ss_cold, and
+* 3 of 93 s with KLU, for the same figure (design notes, whole modulator).
+.option klu
+
 vsupply vdd 0 pwl 0 0 1u {vdd}
 vclk_src clk_src 0 pulse 0 {vdd} 78.125n 1n 1n 77.125n 156.25n
 rclk clk_src clk 50
@@ -31,9 +37,7 @@ cdone done 0 10f
 .control
 set num_threads=1
 save vdd i(vsupply)
-* No maximum step: the controller alone runs through without one, and a 0.2 ns step took ten times the
-* timepoints for a figure 0.09 uW higher.
-tran 156.25n 2.5u
+tran 156.25n 2.5u 0 2n
 * 8 cycles from 0.25 us after the ramp ends: four periods of dout
 let supply_current = -i(vsupply)
 meas tran current avg supply_current from=1.25u to=2.5u

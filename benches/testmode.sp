@@ -35,8 +35,10 @@ rshort short_drive short 1k
 
 .control
 set num_threads=1
-* With the controller's XSPICE instances ngspice lowers trtol from 7 to 1, which doubles the timepoints a
-* cycle. It stays at 1: with xtrtol = 7 this deck stopped with 'timestep too small' twice (design notes).
+* With the controller's XSPICE instances ngspice replaces the board's trtol by xtrtol, 1 unless set, which
+* doubles the timepoints a cycle. xtrtol takes the board's 56, so this deck runs with the setting of the
+* other modulator benches (design notes, whole modulator).
+set xtrtol=56
 save dout short test_en sdo sdo_valid inp inn vrefp vrefn vdd
 tran 156.25n 74.453125u 78.125n 2n
 
