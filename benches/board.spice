@@ -1,12 +1,12 @@
 * board around the modulator, shared by the modulator benches
 
 * Simulator settings of every modulator bench. 1 fF and 1 TOhm on every node give the floating switch nodes
-* a path. Each bench's tran line sets a 2 ns maximum step, which only cuts the longest steps across the quiet
-* part of a cycle and the supply ramp, and the board's breakpoint trains below keep the steps short through
-* the clock edges (design notes, whole modulator). Inside those trains the breakpoints, not the truncation
-* error, bound the step, so trtol, which scales only the truncation-error tolerance, is 56 in place of
-* ngspice's 7: it takes 30% of the iterations off a cycle, while Newton still converges to reltol 1e-4.
-* testmode, whose XSPICE instances make ngspice use xtrtol instead, sets xtrtol to the same 56.
+* a path. The board's breakpoint trains below keep the steps short through the clock edges and the supply
+* ramp, and the benches set no maximum step (design notes, whole modulator). Inside those trains the
+* breakpoints, not the truncation error, bound the step, so trtol, which scales only the truncation-error
+* tolerance, is 56 in place of ngspice's 7: it takes about 40% of the iterations off a cycle, while Newton
+* still converges to reltol 1e-4. testmode, whose XSPICE instances make ngspice use xtrtol instead, sets
+* xtrtol to the same 56.
 .option cshunt=1e-15 rshunt=1e12 trtol=56
 
 .subckt board vdd vrefp vrefn ibias clk inp inn params: vdiff=0 rsource=100 ramp=0
@@ -35,7 +35,8 @@ rclk clk_src clk 50
 * after it, where ph2 rises and the flip-flop retimes the decision. Each source puts four breakpoints 0.5 ns
 * apart on its own 1 kOhm load. After each one ngspice restarts at first order with a tenth of the gap, so
 * no step there is longer than about 0.2 ns. A failed Newton attempt inside a long step into one of these
-* edges is never recovered from (design notes).
+* edges is never recovered from (design notes). From 1.75 to 7.25 ns after the rising edge, where ph1 rises
+* and the latch regenerates, slowly when x2 is small, three more sources halve the gap to 0.25 ns.
 vbk0 bk0 0 pulse 0 1 78.125n 0.5n 0.5n 0.5n 156.25n
 rbk0 bk0 0 1k
 vbk1 bk1 0 pulse 0 1 79.625n 0.5n 0.5n 0.5n 156.25n
@@ -48,6 +49,12 @@ vbk4 bk4 0 pulse 0 1 85.625n 0.5n 0.5n 0.5n 156.25n
 rbk4 bk4 0 1k
 vbk5 bk5 0 pulse 0 1 87.625n 0.5n 0.5n 0.5n 156.25n
 rbk5 bk5 0 1k
+vbk6 bk6 0 pulse 0 1 79.875n 0.5n 0.5n 0.5n 156.25n
+rbk6 bk6 0 1k
+vbk7 bk7 0 pulse 0 1 81.875n 0.5n 0.5n 0.5n 156.25n
+rbk7 bk7 0 1k
+vbk8 bk8 0 pulse 0 1 83.875n 0.5n 0.5n 0.5n 156.25n
+rbk8 bk8 0 1k
 vbkf0 bkf0 0 pulse 0 1 156.25n 0.5n 0.5n 0.5n 156.25n
 rbkf0 bkf0 0 1k
 vbkf1 bkf1 0 pulse 0 1 158.25n 0.5n 0.5n 0.5n 156.25n

@@ -16,7 +16,7 @@ xload dout vdd 0 dout_load
 .control
 set num_threads=1
 save dout vdd inp inn vrefp vrefn
-tran 156.25n 90.078125u 78.125n 2n
+tran 156.25n 90.078125u 78.125n
 
 * input at the pins, in units of the reference
 let expected_trace = (inp - inn) / (vrefp - vrefn)

@@ -40,7 +40,7 @@ set num_threads=1
 save dout vdd inp inn vrefp vrefn xdut.x1p xdut.x1n xdut.x2p xdut.x2n
 * Output starts at T/2, so the once-a-cycle samples fall on the clock's rising edge, kT + T/2, well after d
 * has changed.
-tran 156.25n 39.0625u 78.125n 2n
+tran 156.25n 39.0625u 78.125n
 
 * input at the pins, in units of the reference, each segment
 let ratio = (inp - inn) / (vrefp - vrefn)

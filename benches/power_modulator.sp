@@ -19,7 +19,7 @@ cctl_dout dout 0 8.2f
 .control
 set num_threads=1
 save vdd i(v.xboard.vsupply)
-tran 156.25n 20u 0 2n
+tran 156.25n 20u 0
 * 64 cycles after 64; the board's supply source delivers the current
 let supply_current = -i(v.xboard.vsupply)
 meas tran current avg supply_current from=10u to=20u

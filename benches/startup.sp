@@ -16,7 +16,7 @@ xload dout vdd 0 dout_load
 .control
 set num_threads=1
 save dout xdut.x1p xdut.x1n xdut.x2p xdut.x2n
-tran 156.25n 18.203125u 78.125n 2n
+tran 156.25n 18.203125u 78.125n
 
 * once a cycle at the clock's rising edge, the end of ph2, where both integrators have settled
 linearize dout xdut.x1p xdut.x1n xdut.x2p xdut.x2n

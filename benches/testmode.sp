@@ -40,7 +40,7 @@ set num_threads=1
 * other modulator benches (design notes, whole modulator).
 set xtrtol=56
 save dout short test_en sdo sdo_valid inp inn vrefp vrefn vdd
-tran 156.25n 74.453125u 78.125n 2n
+tran 156.25n 74.453125u 78.125n
 
 * abort: short must follow test_en down at once
 meas tran supply avg vdd from=69.375u to=74.375u

@@ -78,6 +78,20 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   - trtol 1 at reltol 1e-3 over whole runs: mean512 stopped at tt at 80.39 us and at ff, 1.08 V, 85 C at 66.02 us, both at the start of a clock edge, and cost up to 3230 iterations a cycle at that crossing. A 0.2 ns maximum step at reltol 1e-3 stopped one of three 64-cycle runs at ff, 1.32 V, -40 C (5.24 us, 2 ns after an edge) at 2340 iterations a cycle. No setting at reltol 1e-3 was kept.
   - Kept: reltol 1e-4 as the configuration sets it, the ideal supply, the 2 ns cap, and breakpoint trains from the start of each rising clock edge to 11 ns after it and from the start of each falling edge to 3.5 ns after it, where the board of commit 55fdd54 began 1.5 ns after the rising edge and had none at the falling edge (R24 records that breakpoints at both edges took the fast cold crossing through). All six screening runs went through, at 2800 iterations a cycle at the fast cold crossing and 2520 at the slow hot one. The cost a cycle is therefore not cut, and simulation_cost stays open.
 
+- **Ramp train only where the logic switches late, and the controller's power deck.** The ramp train put a breakpoint every 0.5 ns through the whole supply ramp and 0.5 us after it, 10.5 us in startup. It now runs only while VDD passes from 0.45 to 0.95 V: below, the logic does not switch, and above, the phases and the latch fall inside the clock-edge trains. startup at ss_cold ran through with it (72 cycles). The controller's power deck (benches/power_logic.sp) stopped at ss_cold in its supply ramp with no maximum step; with a 2 ns cap it runs through, and KLU in place of Sparse 1.3 took its factorisation from 652 of 800 s to 3 of 93 s, for the same 3.4228 uW at ss_cold. trtol 56 gave 3.15 uW there, so that deck keeps ngspice's 7.
+- **A cheaper step control: trtol 56 (R12, R25).** On copies of the decks signoff wrote at commit df8d1bf (integ1 extracted), run in this session beside up to seven other simulations, so that iterations, not CPU seconds, compare. mean_g8 at tt over 64 and over 192 cycles gives the cost a cycle once the ramp and the start are past:
+  - trtol 7, ngspice's default, as the benches of commit c3df20b ran: 147747 and 435413 iterations, 2247 a cycle.
+  - trtol 56: 88152 and 252743 iterations, 1286 a cycle, 43% fewer. Inside the breakpoint trains the breakpoints, not the truncation error, bound the step. Kept.
+  - Breakpoints every 1 ns in place of 0.5 ns, with trtol 56: 88387 and 253406 iterations. 10% fewer timepoints, but as many iterations. Not kept.
+  - vntol 1e-5, abstol 1e-10, or both, with trtol 56: 87052, 85000 and 83644 iterations over 64 cycles. At most 5% saved, for looser tolerances. Not kept.
+  - No maximum step with trtol 56: 80084 iterations over 64 cycles, 9% fewer.
+  - testmode at tt with xtrtol 1, which ngspice uses when XSPICE instances are present: 243427 and 726699 iterations, 3776 a cycle, three times the figure at 56.
+- **Every stop repeats to the picosecond.** A deck that stopped stopped again at the same time when it was run again, so each deck is one draw: a run that goes through shows that that deck, at that commit, goes through, and no more.
+- **trtol 56 screened over whole benches.** With the 2 ns maximum step, mean512 at ff_cold (0.0053%) and ss_hot_low (0.0058%), startup at ss_cold (72 cycles) and testmode at tt and ss_cold (counts 128 and 127) ran through, but testmode at ff_hot stopped at 9.14284 us with 'timestep too small ... cause unrecorded', 2.2 ns after a rising clock edge as ph1 rose, on steps of 20 to 40 ps; itl4 = 100 stopped at the same time. Runs of 60 cycles passed that time with the controller replaced by a source on short, with adc_bridge delays of 1 ns, with xtrtol 20 and with no maximum step, which shows only that the stop moves. With no maximum step every modulator bench ran through at its corners (testmode counts 129, 128 and 128 at tt, ss_cold and ff_hot; startup 63 and 72 cycles at tt and ss_cold; mean512 0.0055% and 0.0059% at tt and ss_cold; mean_g8 0.0667% at tt) except mean512 at ff_hot, which stopped at 67.268 us, 2.5 ns after a rising edge ('trouble with node vrefp', the first node in ngspice's order once vdd is ideal).
+- **Reference decoupling.** The references reach the IP through the board's 100 Ohm and nothing held them on chip: over 16 cycles of mean512 at tt both spiked by about 70 mV peak to peak at the clock edges (vrefp 0.654 to 0.726 V, vrefn 0.083 to 0.157 V), a reference error that follows the decisions. cells/dac.spice now carries 9.6 pF of cap_cmim on each reference, which held them to 8 mV peak to peak (0.694 to 0.702 V and 0.099 to 0.106 V) in the same run.
+  With the decoupling, trtol 56 and no maximum step, every modulator bench of CI ran through at its corners and so did mean512 at the five crossings, except mean_g8 at tt, which stopped at 86.018 us, 2.8 ns after a rising edge, with x2 at 3 mV as the latch resolved. Saved to that moment, the run was healthy: each 64-cycle window of the bitstream read 0.25, and the cycles took 240 to 274 timepoints each to the end. With the 2 ns maximum step as well, testmode at ff_hot stopped again with 'cause unrecorded', at 43.67 us. Every stop of this session came with the latch resolving a small input, where its two sides stay close for nanoseconds.
+- **Kept: breakpoints every 0.25 ns where the latch regenerates.** Three more sources in the board's train halve the gap from 1.75 to 7.25 ns after each rising edge. With the reference decoupling, trtol 56 (xtrtol 56 in testmode), the ramp train from 0.45 to 0.95 V of VDD and no maximum step, every modulator deck of CI ran through at its corners, and mean512 at the five crossings (figures in the README). It costs about 9% more iterations than without (testmode at ff_hot 588839 against 543261 over 477 cycles). No stop was seen with this setting, but one deck is one draw, and the cause inside the simulator is still not found.
+
 - **Modulator benches start from a supply ramp.** A DC operating point of the whole modulator did not converge, because the first integrator has no DC feedback and the latches have balance points. The benches ramp VDD over 1 us, which is how the board powers up as well.
 - **Power bench past its time-out.** The power deck carried the controller's gate netlist (142 kit cells, 37 of them flip-flops), held in reset and clocked, beside the modulator. With the 0.2 ns maximum step it cost more than 50 s of CPU a cycle, and CI's run ended it at its 120-minute time-out before the 128 cycles were done. The power bench is now a command, benches/power.py, that runs two decks at the corner signoff gives: the modulator on its board over 64 cycles after 64 (benches/power_modulator.sp, with the controller's three dout gate inputs as 8.2 fF), and the controller alone, held in reset and clocked from the board's clock with dout toggling at every cycle, over 8 cycles (benches/power_logic.sp). total_uw is their sum. The two share only the supply, the clock and dout. In the CI runs of commits 94c2dde and afbada7 the modulator deck took 9 minutes and the controller deck 6, where the joint deck had not finished in 120, and power_g8 read 81.65 uW (76.30 + 5.36).
 - **Overload bench reported no recovery when the loop had recovered.** After 1.3 FS for 40 cycles even the ideal loop needs about 73 cycles before a 63-bit triangular mean stays within 2% FS, and an 80-cycle window was too short. A plain 64-bit mean also settled one bit off (0.219 against 0.25). The window after the overload is now 100 cycles, and the ideal triangle's own delay is printed beside each recovery.
