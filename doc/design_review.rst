@@ -306,3 +306,14 @@ Changes to the plan since the review
      - minor
      - board, power, startup, gain, the configurations
      - the same benches, the sweep and rusage on mean_g8 over 64 cycles at tt
+   * - C8
+     - The DAC cell carries 9.6 pF of cap_cmim on each reference (four 40 x 40 um units a side), because
+       the board's 100 Ohm alone let both references spike by about 70 mV peak to peak at the clock edges,
+       a reference error that follows the decisions; with it they move by 8 mV. The modulator benches set
+       no maximum step and trtol 56 (xtrtol 56 in testmode, whose XSPICE instances make ngspice use it),
+       the board puts a breakpoint every 0.25 ns from 1.75 to 7.25 ns after each rising clock edge, where
+       the latch regenerates, and its ramp train runs only while VDD passes from 0.45 to 0.95 V (R24, R25).
+     - minor
+     - dac, board, mean512, mean_g8, testmode, power, startup, overload
+     - the modulator benches at every corner, mean512 at the five crossings, rusage on mean_g8 over 64
+       cycles at tt

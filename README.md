@@ -17,28 +17,30 @@ drystone-baseband is a second-order hybrid continuous-time/discrete-time sigma-d
 
 ## Results
 
-integ1 (OTA1, the resistor bank and both tuning banks) is drawn, and the benches that instantiate it simulate its Magic-extracted netlist with the rest of the modulator as schematic: gain_error, ota1_offset, mean_g1, function_tt, test_count, startup and power_g8. stab1 and cbank build their circuits from integ1's schematic pieces (stab1 needs OTA1's common-mode loop opened, which the drawn cell does not bring out), so pm_ota1, pm_ota1_cm and the tuning rows are schematic figures, as are the rows of the other blocks. The figures are at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives). They are from `make signoff` in the `.ci/run` of commit c3df20b on a clean clone with an empty HOME, held to six of this machine's eight cores (6387 s, 106.5 minutes; verdicts SIGNOFF PASS for integ1 and SIGNOFF OPEN for the modulator, whose 7 open items of 20 are the pending model and logic rows, with the planted Miller fault and the layout fault both caught). The other two cores ran the sweep below at the same time. signoff labels the modulator's extracted rows 'met on the schematic', because its other cells are not drawn; their decks hold integ1 as Magic extracted it. Mismatch rows use 8 fixed seeds. signoff/pending lists every row that is not met or not built, with its reason.
+integ1 (OTA1, the resistor bank and both tuning banks) is drawn, and the benches that instantiate it simulate its Magic-extracted netlist with the rest of the modulator as schematic: gain_error, ota1_offset, mean_g1, function_tt, test_count, startup and power_g8. stab1 and cbank build their circuits from integ1's schematic pieces (stab1 needs OTA1's common-mode loop opened, which the drawn cell does not bring out), so pm_ota1, pm_ota1_cm and the tuning rows are schematic figures, as are the rows of the other blocks. The figures are at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives). They are from `make signoff` in the `.ci/run` of commit 70c8798 on a clean clone with an empty HOME, held to two of this machine's eight cores with `taskset -c 0,1` (5023 s, 83.7 minutes; verdicts SIGNOFF PASS for integ1 and SIGNOFF OPEN for the modulator, whose 7 open items of 20 are the pending model and logic rows, with the planted Miller fault and the layout fault both caught). For its first 30 minutes the other six cores ran the crossings sweep below. signoff labels the modulator's extracted rows 'met on the schematic', because its other cells are not drawn; their decks hold integ1 as Magic extracted it. Mismatch rows use 8 fixed seeds. signoff/pending lists every row that is not met or not built, with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| function_tt: mean at G = 8, 0.25 FS, 512 cycles | 2% FS | 0.32% (one bit of 512) | | | integ1 extracted |
-| mean_g1: mean at G = 1, 0.25 FS, 512 cycles | 2% FS | 0.0058% | 0.0061% | 0.0053% | integ1 extracted |
-| gain_error: worst gain code, 8 samples | 1% | 0.166% | 0.198% | 0.228% | integ1 extracted |
-| gain_error, integ1 alone, nominal devices (signoff/integ1.toml) | 1% | 0.065% | 0.062% | 0.124% | integ1 extracted |
+| function_tt: mean at G = 8, 0.25 FS, 512 cycles | 2% FS | 0.067% | | | integ1 extracted |
+| mean_g1: mean at G = 1, 0.25 FS, 512 cycles | 2% FS | 0.0051% | 0.0055% | 0.0044% | integ1 extracted |
+| gain_error: worst gain code, 8 samples | 1% | 0.123% | 0.380% | 0.180% | integ1 extracted |
+| gain_error, integ1 alone, nominal devices (signoff/integ1.toml) | 1% | 0.065% | 0.063% | 0.123% | integ1 extracted |
 | pm_ota1 | 55 deg | 69.9 | 73.1 | 62.7 | schematic |
 | pm_ota1_cm | 55 deg | 62.5 | 67.3 | 56.5 | schematic |
 | pm_ota2, worse phase | 55 deg | 81.6 | 86.7 | 78.6 | schematic |
 | test_count: 256-cycle shorted count | 1% FS | 0 (128 of 256) | 0 (128 of 256) | 0 (128 of 256) | integ1 extracted |
-| power_g8: modulator + controller held in reset | 120 uW | 75.6 (70.38 + 5.27) uW | | | integ1 extracted |
+| power_g8: modulator + controller held in reset | 120 uW | 75.8 (70.45 + 5.33) uW | | | integ1 extracted |
 | startup | 100 cycles | 63 | 72 | 62 | integ1 extracted |
 | rc_tune_low / rc_tune_high | -25% / +25% | -36.4% / +27.3% | -36.4% / +27.3% | -36.4% / +27.3% | schematic |
-| ota1_offset (project row), 8 samples | 3 mV | 1.50 mV | 1.46 mV | 1.49 mV | integ1 extracted |
+| ota1_offset (project row), 8 samples | 3 mV | 1.46 mV | 1.47 mV | 1.44 mV | integ1 extracted |
 | quant_margin (project row): q settled ahead of the fall of ph1 | 4 ns | 75.5 ns | 72.9 ns | 76.2 ns | schematic |
 | integ1 drawn area (integ1.area_um2), DRC and LVS | | 97338 um2 (351.4 x 276.2 um), DRC clean, LVS match | | | layout |
 | sndr_g1, dr, sfdr_g1, model_agreement | | not built | | | model |
 | logic_bench, reset_test, flow rows | | not built | | | logic |
 
-The block benches were also run at the five crossings of the specification's ranges, outside CI, by `signoff run sweeps/crossings.toml -j 3` (what `make crossings` runs, with three workers held to two cores) on commit 826013b, whose benches equal those of commit c3df20b except the gain deck, with integ1 extracted and nominal devices. The crossings are ss at 1.08 V and 85 C with slow passives (ss_hot_low), ff at 1.08 V and 85 C with fast passives (ff_hot_low), ff at 1.32 V and -40 C with fast passives (ff_cold), ss at 1.08 V and -40 C with fast passives (ss_cold_fastpass) and ff at 1.32 V and 85 C with slow passives (ff_hot_slowpass). Every row below held. mean512 ran in that sweep at ss_hot_low, ff_hot_low and ff_cold, and as `signoff sim sweeps/crossings.toml mean512 --corner C` in clean clones of commit c3df20b at ss_cold_fastpass and ff_hot_slowpass, sharing two cores with CI for most of an hour. All five ran through, including ss_hot_low and ff_hot_low, where the board of commit 55fdd54 had stopped. The sweep's verdict is SIGNOFF FAIL (8297 s), only because its own copies of the runs at ss_cold_fastpass and ff_hot_slowpass were ended by hand once the separate runs had given those figures. One run at each crossing shows no more than that the stops have become rarer, so R24 stays open. Outside CI, the power bench at ss_cold (`signoff sim signoff/modulator.toml power --corner ss_cold`) failed: its modulator deck gave 57.24 uW, but the controller's own deck stopped with 'timestep too small' at 0.525 us, in its supply ramp, where that deck has neither maximum step nor breakpoint train. Its row is judged at tt only, where it passed in CI. At ff_hot the bench gave 97.16 uW (83.79 + 13.37). mean_g8 was not run at ss_cold or ff_hot. The overload and settle2 benches were not run again.
+Against CI's run of commit c3df20b, mean512 moved by at most 0.0009 points, mean_g8 by one bit of 512 (0.25 against 0.246), and the counts and startup cycles not at all. The worst gain sample at ss_cold rose from 0.198% to 0.380% (sample 1) with the reference decoupling in the DAC cell, which the gain bench instantiates; the cause was not examined, and the row keeps 0.62 points of margin. power_g8 rose by 0.13 uW (75.65 to 75.78).
+
+The block benches and mean512 were also run at the five crossings of the specification's ranges, outside CI, by `signoff run sweeps/crossings.toml -j 6` (what `make crossings` runs, here with six workers held to six cores, beside CI's two-core run on the other two) on commit 70c8798, with integ1 extracted and nominal devices: verdict SIGNOFF PASS in 1787 s. The crossings are ss at 1.08 V and 85 C with slow passives (ss_hot_low), ff at 1.08 V and 85 C with fast passives (ff_hot_low), ff at 1.32 V and -40 C with fast passives (ff_cold), ss at 1.08 V and -40 C with fast passives (ss_cold_fastpass) and ff at 1.32 V and 85 C with slow passives (ff_hot_slowpass). Every row below held, and mean512 ran through at all five with the one setting of the modulator benches. Each run is one draw of the simulator's stops (below). Outside CI, the controller's power deck now runs through at ss_cold (3.42 uW, design notes); the whole power bench was not run again at ss_cold or ff_hot, nor mean_g8. The overload and settle2 benches were not run again.
 
 | Row | ss_hot_low | ff_hot_low | ff_cold | ss_cold_fastpass | ff_hot_slowpass |
 |---|---|---|---|---|---|
@@ -47,9 +49,9 @@ The block benches were also run at the five crossings of the specification's ran
 | pm_ota2 (deg) | 77.8 | 76.6 | 86.3 | 80.9 | 82.8 |
 | quant_margin (ns) | 73.7 | 75.4 | 76.4 | 72.9 | 76.2 |
 | rc_tune_low / rc_tune_high (%) | -36.4 / 27.3 | -36.4 / 27.3 | -36.4 / 27.3 | -36.4 / 27.3 | -36.4 / 27.3 |
-| gain_error (%), integ1 extracted | 0.136 | 0.223 | 0.077 | 0.077 | 0.117 |
-| startup (cycles) | 68 | 60 | 62 | 68 | 62 |
-| mean_g1: mean512 error (% FS) | 0.0059 | 0.0050 | 0.0052 | 0.0048 | 0.0063 |
+| gain_error (%), integ1 extracted | 0.137 | 0.223 | 0.076 | 0.076 | 0.117 |
+| startup (cycles) | 68 | 60 | 62 | 67 | 62 |
+| mean_g1: mean at G = 1, 0.25 FS, 512 cycles | 2% FS | 0.0051% | 0.0055% | 0.0044% | integ1 extracted |
 
 The phase generator gives 0.56 ns of non-overlap and 0.38 ns of lag of ph1d and ph2d at ff_cold, against 0.5 and 0.3 ns in the timing budget.
 
@@ -75,13 +77,13 @@ The picture below is made from the GDS by `make layout-png` (scripts/layout_png.
 
 ### Simulation cost and the simulator's stops
 
-The whole modulator stops now and then with 'timestep too small' (trouble with node vdd), at random clock edges and more often at the crossings of the specification's range. Captured stops came as the clock buffer's first inverter began to switch 0.3 ns into a clock edge at ff, 1.32 V, -40 C, and as the StrongARM latch regenerated 2.7 ns after an edge at tt, with nothing out of range in the last accepted solution. ngspice does not return to that solution after a failed Newton attempt, and the OSDI models start the next, shorter attempt from the failed one's last iterate, so one attempt that diverges on a long step into an edge ends the run whatever the step falls to. The design notes (whole modulator) record each attempt at one setting for all the modulator benches. Every setting at reltol 1e-3 stopped somewhere: trtol 7, 3 or 1, trapezoidal integration, a 0.2 ns maximum step, ideal resistors in place of every rppd, and a 0.1 ns clock edge. The kit maintainers' settings (reltol 5e-3, vntol 5e-5, abstol 1e-11, rshunt 1e11) stopped without the breakpoint train. Damped decoupling on vdd (1 nF with 0.1 Ohm, or 100 pF with 1 Ohm) and a separate branch for the phase generator and the quantizer moved the stops. An ideal source on vdd in place of the board's 1 Ohm removed most of them at the slow hot crossing.
+The whole modulator used to stop now and then with 'timestep too small', at clock edges and more often at the crossings of the specification's range. ngspice does not return to the last accepted solution after a failed Newton attempt, and the OSDI models start the next, shorter attempt from the failed one's last iterate, so one attempt that diverges ends the run whatever the step falls to. The stops captured came as the clock buffer switched, as ph1 rose or as the StrongARM latch regenerated, twice with x2 at a few mV, where the latch is slow to resolve. A run repeats to the picosecond, so a deck that stopped once stops every time, and one that runs through always runs through: each deck is one draw. The design notes (whole modulator) record each attempt at one setting, with its result.
 
-The benches now keep reltol 1e-4 and the 2 ns maximum step, the board holds vdd with an ideal source (as a regulated supply and its decoupling hold the pin), and its breakpoint trains run from the start of each rising clock edge to 11 ns after it and from the start of each falling edge to 3.5 ns after it, so that no step through an edge is longer than about 0.2 ns. All six screening runs at the two crossings that stopped before went through with this setting, and so did the runs named under Results. The cost a cycle is not cut, and signoff/pending keeps simulation_cost.
+The modulator benches now run with one setting: reltol 1e-4, trtol 56 (xtrtol 56 in testmode, whose XSPICE instances make ngspice use xtrtol), no maximum step, an ideal source on vdd, and the board's breakpoint trains: every 0.5 ns from the start of each rising clock edge to 11.5 ns after it, every 0.25 ns from 1.75 to 7.25 ns after it where ph1 rises and the latch regenerates, every 0.5 ns for 3.5 ns after each falling edge, and every 0.5 ns while the ramping supply passes from 0.45 to 0.95 V. Inside the trains the breakpoints bound the step, so trtol, which only scales the truncation-error tolerance, can be eight times ngspice's 7. The DAC cell now also holds each reference with 9.6 pF of cap_cmim: the board's 100 Ohm alone let both references spike by about 70 mV peak to peak at the clock edges, and with it they move by 8 mV (design notes). With this setting every modulator deck ran through at its corners in CI's two-core run of commit 70c8798, and mean512 at the five crossings in the sweep of that commit (figures under Results), as they had on copies of the same decks run beforehand. Without the 0.25 ns breakpoints mean_g8 stopped at tt after 550 cycles, and with a 2 ns maximum step testmode stopped at ff_hot; the cause inside the simulator is not found, so a change to any cell or bench draws every deck again.
 
-The cost of a modulator cycle is measured on mean_g8 at tt over 64 cycles with ngspice's `rusage` on a copy of the deck that signoff writes, shortened to 10 us (outside CI). The last two rows were run in this session beside three and six other simulations on the eight cores, so their CPU seconds run high, and their timepoints and iterations are what compare.
+The cost of a modulator cycle is measured on mean_g8 at tt with ngspice's `rusage` on a copy of the deck that signoff writes, shortened to 64 cycles (outside CI). Rows run beside other simulations say so; their timepoints and iterations compare, their CPU seconds run high.
 
-| Circuit | Maximum step | Timepoints | Iterations | CPU | A cycle |
+| Circuit and setting | Maximum step | Timepoints | Iterations | CPU | A cycle |
 |---|---|---|---|---|---|
 | Before the DAC was retimed at ph2 (commit 43f252f), schematic | 0.2 ns | 76818 | 223583 | 222.8 s | 3.48 s |
 | Retimed at ph2 (commit fcc556d), schematic | 0.2 ns | 76867 | 214371 | 263.0 s | 4.11 s |
@@ -90,14 +92,19 @@ The cost of a modulator cycle is measured on mean_g8 at tt over 64 cycles with n
 | The deck of commit 6bbf0c4 with the board's breakpoint train of commit 3ff56d0 | none | 37777 | 133648 | 190.8 s | 2.98 s |
 | The same with the 2 ns step, as the benches of commit 3ff56d0 run | 2 ns | 40884 | 139978 | 193.0 s | 3.02 s |
 | The same with the ramp train of commit 86b5086 too, as the benches of commit 55fdd54 run | 2 ns | 56817 | 174222 | 273.0 s | 4.27 s |
-| The benches of commit 55fdd54, run again in this session | 2 ns | 56811 | 174316 | 273.6 s | 4.28 s |
-| Ideal supply and trains at both clock edges, as the benches of commit c3df20b run | 2 ns | 57208 | 172252 | 364.9 s | 5.70 s |
+| The benches of commit 55fdd54, run again later | 2 ns | 56811 | 174316 | 273.6 s | 4.28 s |
+| Ideal supply and trains at both clock edges, as the benches of commit c3df20b run (beside six other runs) | 2 ns | 57208 | 172252 | 364.9 s | 5.70 s |
+| The deck of commit df8d1bf at trtol 7, ngspice's default (beside five other runs) | 2 ns | 45552 | 147747 | 226.6 s | 3.54 s |
+| The same at trtol 56 (beside five other runs) | 2 ns | 25676 | 88152 | 123.0 s | 1.92 s |
+| The benches of commit 70c8798: trtol 56, no maximum step, 0.25 ns breakpoints where the latch regenerates, reference decoupling (beside CI's two runs) | none | 25444 | 86974 | 125.6 s | 1.96 s |
 
-The gain bench now costs about a third of what it did: 35.7 s a run at tt against 101 s (design notes, gain bench), with every code within 0.0013 points of its former figure. It runs 27 times in CI.
+The first 64 cycles carry the supply ramp and the start. Over 192 cycles the benches of commit 70c8798 took 248726 iterations and 340.2 s (for its first two minutes sharing a core with the 64-cycle run), so each cycle past the start costs 1264 iterations and about 1.7 s, against 2247 iterations a cycle at trtol 7 and the 1.4 s budget, which is still missed. signoff/pending keeps simulation_cost with that figure.
 
-In that CI run the critical path was testmode, at 78 to 82 minutes a corner at ngspice's trtol of 1, then mean512 at 57 to 60 minutes a corner and mean_g8 at 43 minutes. The 50 runs add up to 563 minutes of bench time, measured from each run folder's files, so on a two-core machine CI would take about four and a half hours by estimate, against its 120-minute limit and the 90 minutes asked for. `taskset -c 0,1 bash .ci/run` was not run, because it would not finish within this session. Unpinned on eight cores the critical path stays testmode, so CI should take about 90 minutes here, against 60.3 minutes for commit 55fdd54. Each mean512 run took 57 to 60 minutes against 39 in that earlier run. The iteration counts did not grow, and the reason for the longer runs was not found. signoff/pending lists simulation_cost with these figures.
+The gain bench costs about a third of what it did before commit c3df20b: 35.7 s a run at tt against 101 s (design notes, gain bench). It runs 27 times in CI.
 
-The controller idles at 5.27 (4.4 uA) uW in the power bench, with dout toggling at every cycle, against 2 uA in the supply-current budget of the plan, and the total stays 44 uW below the limit. Its deck runs without a maximum step, which took the controller's share of the power bench from 13266 to 1353 timepoints.
+`taskset -c 0,1 bash .ci/run` on a clean clone of commit 70c8798, with an empty HOME, took 5023 s (83.7 minutes) and exited 0, against the 90 minutes asked for and CI's limit of 120. signoff ran two simulations at a time. For its first 30 minutes the other six cores ran the crossings sweep, and for about 8 minutes two cost runs, so the figure is not from a quiet machine. The modulator's 47 runs add up to 9908 s of bench time, measured from each run folder's files: mean512 1111 to 1250 s a corner, testmode 848 to 986 s, mean_g8 984 s, startup about 280 s and power 315 s. On all eight cores, with nothing else running, the same CI on a second clean clone took 1349 s (22.5 minutes), with the same verdicts and figures. The CI of commit c3df20b took 106.5 minutes on six cores, and its 563 minutes of bench time would have needed about four and a half hours on two.
+
+The controller idles at 5.33 uW (4.4 uA) in the power bench, with dout toggling at every cycle, against 2 uA in the supply-current budget of the plan, and the total stays 44 uW below the limit. Its deck runs with a 2 ns maximum step and KLU, with which it also runs through at ss_cold (design notes).
 
 OTA1's input-referred noise is an estimate from .noise of the OTA alone (57 nV/rtHz averaged over 100 Hz to 25 kHz at tt), which is above the 45 nV/rtHz of the noise budget. ngspice has no periodic noise analysis, so the noise of the clocked circuit has not been simulated.
 
@@ -114,7 +121,7 @@ OTA1's input-referred noise is an estimate from .noise of the OTA alone (57 nV/r
 | `make layout` | Draws integ1 with KLayout into build/layout/integ1.gds (never committed) |
 | `make layout-png` | Renders that GDS to doc/integ1_layout.png |
 
-The test command is `make test`. CI (`.ci/run`) installs what it needs, runs `make test`, prints the pending list and runs `make signoff`. The sweeps in sweeps/ stay outside CI, because mean512 alone takes about 45 CPU-minutes at each crossing.
+The test command is `make test`. CI (`.ci/run`) installs what it needs, runs `make test`, prints the pending list and runs `make signoff`. The sweeps in sweeps/ stay outside CI, because mean512 alone takes about 18 CPU-minutes at each crossing.
 
 ## Tools
 

@@ -1,21 +1,21 @@
 # Review table
 
-Each finding of the design review is listed with what covers it now and its latest result. Figures come from the `signoff run` of both configurations in the `.ci/run` of commit 6bbf0c4 on a clean clone unless another run is named, with nominal devices unless samples are named. integ1 is drawn, and gain, ota1_offset, mean512, mean_g8, testmode, startup and power simulate its extracted netlist. stab1, stab2, cbank and quant simulate schematics. Rows R12, R15 and R24 to R26 name the runs of commit c3df20b that they quote. Runs named "signoff sim" were made with `signoff sim signoff/modulator.toml BENCH` on the same circuits while designing, outside CI.
+Each finding of the design review is listed with what covers it now and its latest result. Figures come from the `signoff run` of both configurations in the `.ci/run` of commit 6bbf0c4 on a clean clone unless another run is named, with nominal devices unless samples are named. integ1 is drawn, and gain, ota1_offset, mean512, mean_g8, testmode, startup and power simulate its extracted netlist. stab1, stab2, cbank and quant simulate schematics. Rows R6, R12, R24 and R25 name the runs of commit 70c8798 that they quote, and R15 and R26 those of commit c3df20b. Runs named "signoff sim" were made with `signoff sim signoff/modulator.toml BENCH` on the same circuits while designing, outside CI.
 
 | Id | Covered by | Latest result |
 |---|---|---|
 | R1 | cbank bench at every corner (rc_tune_low, rc_tune_high) | -36.4% and +27.3% at every corner (schematic pieces of integ1, with 237 fF units, C1 = 2.61 pF at tt), and at the five crossings on commit c2df458. The cbank bench does not simulate the drawn banks, whose wiring adds to the fixed part of C1. |
 | R2 | quant bench, retiming flip-flop now at the rise of ph2 (C5) | The DAC edge no longer follows the latch. margin_ns 75.5 / 72.9 / 76.2 ns (tt / ss_cold / ff_hot). |
-| R3 | gain bench at every corner with 8 mismatch samples (gain_error), the DAC resistors' own copy of the base switch | worst sample 0.166% (tt), 0.198% (ss_cold), 0.229% (ff_hot) on the extracted integ1. integ1 alone with nominal devices (signoff/integ1.toml, SIGNOFF PASS): 0.065% / 0.062% / 0.124%. |
+| R3 | gain bench at every corner with 8 mismatch samples (gain_error), the DAC resistors' own copy of the base switch | In the two-core CI of commit 70c8798: worst sample 0.123% (tt), 0.380% (ss_cold, up from 0.198% before the DAC cell got its reference decoupling; cause not examined), 0.180% (ff_hot) on the extracted integ1. integ1 alone with nominal devices (signoff/integ1.toml, SIGNOFF PASS): 0.065% / 0.063% / 0.123%. |
 | R4 | gain bench thresholds around x1's closed-loop mean, stab1 dc_gain_db | see R16 |
 | R5 | gain bench with four slopes, and the 2 mV run of R15 | see R15 |
-| R6 | testmode bench: abort mid-count, re-entry, count, exit and normal mean | At every corner the test aborted mid-count shifts nothing out, short is released 1.55 to 1.71 ns after test_en falls, and the re-entered count is 128 (tt, ss_cold) or 127 (ff_hot) of 256. The normal mean over the 64 cycles after exit is 0.031 / 0.0625 / 0.0625 against 0.059 / 0.061 / 0.057 expected (tt / ss_cold / ff_hot), within one count of 64. |
+| R6 | testmode bench: abort mid-count, re-entry, count, exit and normal mean | In the two-core CI of commit 70c8798, at every corner the test aborted mid-count shifts nothing out, short is released 1.72 to 1.73 ns after test_en falls, and the re-entered count is 128 of 256. The normal mean over the 32 cycles after exit is 0.0625 / 0.0625 / 0.125 against 0.059 / 0.061 / 0.057 expected (tt / ss_cold / ff_hot): within one count of 32 at tt and ss_cold, and 1.1 counts off at ff_hot. |
 | R7 | stab1 cm_pm_deg at ss_cold, startup at ss_cold | cm_pm_deg 67.3 at ss_cold, startup 72 cycles at ss_cold. After OTA1 got fewer, wider fingers the thinnest common-mode margin is 55.8 degrees at ff_hot_low (`signoff sim signoff/crossings.toml stab1` at each crossing on the circuit of commit 6bbf0c4), above the 55 degree limit and below the 60 degree budget. |
 | R8 | model x1_peak, x2_peak | not built (the model comes later). Ci2 is 7 units in integ2. |
 | R9 | stab2 in both phases, settle2 | pm_ota2 81.6 / 86.7 / 78.6 degrees, worse phase ph2. settle2 at tt (signoff sim, because `signoff run` skips benches that no row uses): step errors -0.36% and -0.27%. |
 | R10 | measured cost per cycle in the README, CI's run time | see R12 |
 | R11 | model_agreement | not built (the model comes later) |
-| R12 | rusage on mean_g8 over 64 cycles at tt; mean512 at every corner and crossing | Not met. 172252 iterations over the 64-cycle deck with the board of commit c3df20b (ideal supply, trains at both clock edges, 2 ns maximum step), against 174316 with the board of commit 55fdd54, both run in this session beside other simulations, so about 4.3 s a cycle when run alone by the iteration count of commit 55fdd54's deck, against 1.4 s. Every cheaper setting tried stopped with 'timestep too small' (design notes, whole modulator). Listed as simulation_cost. |
+| R12 | rusage on mean_g8 over 64 and 192 cycles at tt; mean512 at every corner and crossing | Not met. With the benches of commit 70c8798 (trtol 56, no maximum step, 0.25 ns breakpoints where the latch regenerates, reference decoupling) the 64-cycle deck took 86974 iterations and 125.6 s of CPU (1.96 s a cycle) beside CI's two runs, against 174316 iterations and 273.6 s with the benches of commit 55fdd54; past the start a cycle costs 1264 iterations and about 1.7 s (192 cycles: 248726 iterations, 340.2 s), against 1.4 s. Listed as simulation_cost with that figure (README, design notes). |
 | R13 | quant bench at integ2's common mode at each corner | x2 common mode taken from integ2 in the same deck: 0.503 / 0.515 / 0.488 V (tt / ss_cold / ff_hot, signoff sim). |
 | R14 | quant and stab2 at the crossings | kit cells only in the phase generator. quant_margin at least 72.9 ns and pm_ota2 at least 76.6 degrees at the five crossings (crossings run). |
 | R15 | gain bench with and without 2 mV at one OTA1 input (`--at vos_test=2m`) | No code moved by more than 0.0035% at tt, ss_cold and ff_hot (signoff sim on the merged first integrator, nominal devices). The bench now holds OTA1 in a servo loop until the ramps, so its offset no longer disturbs the slopes. With the gain deck of commit c3df20b (20 ns hold, reltol 1e-3, KLU, noopiter), 2 mV against 1 nV on the same schematic pieces moved no code by more than 0.0017, 0.0008 and 0.0041 points at tt, ss_cold and ff_hot (`signoff sim signoff/modulator.toml gain --samples 0 --at vos_test=...`, this session). |
@@ -27,9 +27,9 @@ Each finding of the design review is listed with what covers it now and its late
 | R21 | rusage on mean_g8, mean512 at ss_cold | as R12. The phase generator holds four kit delay cells, the fewest that give 0.3 ns of lag and 0.5 ns of non-overlap at ff, 1.32 V and -40 C. OTA1 has 48 extracted devices in place of 106. |
 | R22 | quant margin_ns to the fall of ph1, q as it reaches integ2 | as R2 |
 | R23 | model bench | not built (the model comes later) |
-| R24 | mean512 at the five crossings (sweeps/crossings.toml), every modulator bench in CI, the attempts in the design notes | Not met. The controller's power deck at ss_cold, run outside CI, stopped in its supply ramp (README). With the board of commit c3df20b every modulator bench ran through at the three corners in CI (6387 s on six cores), and the six screening runs at the fast cold and slow hot crossings went through, but no setting was shown to remove the stops, and mean512 ran through at all five crossings: ss_hot_low 0.0059% and ff_hot_low 0.0050%, where it had stopped before, ff_cold 0.0052%, ss_cold_fastpass 0.0048% and ff_hot_slowpass 0.0063% (README, crossings). One run each does not show the stops gone. Every attempt is in the design notes, including the finding that ngspice restarts a failed Newton attempt from its last iterate. |
-| R25 | .ci/run, rusage on mean_g8 over 64 cycles at tt | Not met. CI of commit c3df20b took 106.5 minutes on six cores, and its 563 minutes of bench time would take about four and a half hours on two cores by estimate. The gain bench costs a third of what it did; the modulator's cost a cycle did not fall. |
+| R24 | every modulator bench at its corners in CI, mean512 at the five crossings (sweeps/crossings.toml), the attempts in the design notes | Met by runs, cause not found. With one setting (reltol 1e-4, trtol 56, xtrtol 56 in testmode, no maximum step, the board's breakpoint trains with 0.25 ns where the latch regenerates, and the DAC cell's reference decoupling) every modulator deck of CI ran through at its corners in the two-core CI of commit 70c8798, and mean512 at the five crossings in the sweep of commit 70c8798 (SIGNOFF PASS, 1787 s): ss_hot_low 0.0054%, ff_hot_low 0.0043%, ff_cold 0.0046%, ss_cold_fastpass 0.0046%, ff_hot_slowpass 0.0055%. A run repeats to the picosecond, so each deck is one draw: without the 0.25 ns breakpoints mean_g8 stopped at tt, and with a 2 ns maximum step testmode stopped at ff_hot (design notes). The controller's power deck now runs through at ss_cold with a 2 ns cap and KLU. |
+| R25 | .ci/run pinned to two cores on a clean clone, rusage on mean_g8 at tt | Met. `taskset -c 0,1 bash .ci/run` on a clean clone of commit 70c8798 took 83.7 minutes (5023 s, exit 0), its first 30 minutes beside the crossings sweep on the other six cores; on all eight cores it took 22.5 minutes (1349 s) with the same verdicts and figures. The cost a cycle is still over its budget (R12). |
 | R26 | reading | signoff/ holds only the modulator and integ1 configurations, which CI runs; the crossings, overload and settle2 live in sweeps/crossings.toml with make targets. overload and settle2 are no longer listed in signoff/modulator.toml. |
 | S1 | logic bench with a DC reading | dc_read is in rtl/testctl.sv. The logic bench is not built yet, so no run covers it. |
-| S2 | project row ota1_offset, 8 samples at every corner | worst sample 1.50 / 1.46 / 1.49 mV against 3 mV, on the extracted integ1. With 8 samples this is not a 3-sigma bound. |
+| S2 | project row ota1_offset, 8 samples at every corner | worst sample 1.46 / 1.47 / 1.44 mV against 3 mV, on the extracted integ1 (two-core CI of commit 70c8798). With 8 samples this is not a 3-sigma bound. |
 | S3 | gain bench thresholds mirrored about differential zero for the reversed input | in the bench. gain_error as under R3. |
