@@ -17,7 +17,7 @@ drystone-baseband is a second-order hybrid continuous-time/discrete-time sigma-d
 
 ## Results
 
-integ1 (OTA1, the resistor bank and both tuning banks) is drawn, and the benches that instantiate it simulate its Magic-extracted netlist with the rest of the modulator as schematic: gain_error, ota1_offset, mean_g1, function_tt, test_count, startup and power_g8. stab1 and cbank build their circuits from integ1's schematic pieces (stab1 needs OTA1's common-mode loop opened, which the drawn cell does not bring out), so pm_ota1, pm_ota1_cm and the tuning rows are schematic figures, as are the rows of the other blocks. The figures are at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives). They are from `make signoff` in the `.ci/run` of commit 70c8798 on a clean clone with an empty HOME, held to two of this machine's eight cores with `taskset -c 0,1` (5023 s, 83.7 minutes; verdicts SIGNOFF PASS for integ1 and SIGNOFF OPEN for the modulator, whose 7 open items of 20 are the pending model and logic rows, with the planted Miller fault and the layout fault both caught). For its first 30 minutes the other six cores ran the crossings sweep below. signoff labels the modulator's extracted rows 'met on the schematic', because its other cells are not drawn; their decks hold integ1 as Magic extracted it. Mismatch rows use 8 fixed seeds. signoff/pending lists every row that is not met or not built, with its reason.
+integ1 (OTA1, the resistor bank and both tuning banks) is drawn, and the benches that instantiate it simulate its Magic-extracted netlist with the rest of the modulator as schematic: gain_error, ota1_offset, mean_g1, function_tt, test_count, startup and power_g8. stab1 and cbank build their circuits from integ1's schematic pieces (stab1 needs OTA1's common-mode loop opened, which the drawn cell does not bring out), so pm_ota1, pm_ota1_cm and the tuning rows are schematic figures, as are the rows of the other blocks. The figures are at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives). They are from `make signoff` in the `.ci/run` of commit 70c8798 on a clean clone with an empty HOME, held to two of this machine's eight cores with `taskset -c 0,1` (5023 s, 83.7 minutes; verdicts SIGNOFF PASS for integ1 and SIGNOFF OPEN for the modulator, whose 7 open items of 20 are the pending model and logic rows, with the planted Miller fault and the layout fault both caught). For its first 43 minutes the other six cores ran other simulations: the last copies of the crossing decks, then the crossings sweep below. signoff labels the modulator's extracted rows 'met on the schematic', because its other cells are not drawn; their decks hold integ1 as Magic extracted it. Mismatch rows use 8 fixed seeds. signoff/pending lists every row that is not met or not built, with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -102,7 +102,7 @@ The first 64 cycles carry the supply ramp and the start. Over 192 cycles the ben
 
 The gain bench costs about a third of what it did before commit c3df20b: 35.7 s a run at tt against 101 s (design notes, gain bench). It runs 27 times in CI.
 
-`taskset -c 0,1 bash .ci/run` on a clean clone of commit 70c8798, with an empty HOME, took 5023 s (83.7 minutes) and exited 0, against the 90 minutes asked for and CI's limit of 120. signoff ran two simulations at a time. For its first 30 minutes the other six cores ran the crossings sweep, and for about 8 minutes two cost runs, so the figure is not from a quiet machine. The modulator's 47 runs add up to 9908 s of bench time, measured from each run folder's files: mean512 1111 to 1250 s a corner, testmode 848 to 986 s, mean_g8 984 s, startup about 280 s and power 315 s. On all eight cores, with nothing else running, the same CI on a second clean clone took 1349 s (22.5 minutes), with the same verdicts and figures. The CI of commit c3df20b took 106.5 minutes on six cores, and its 563 minutes of bench time would have needed about four and a half hours on two.
+`taskset -c 0,1 bash .ci/run` on a clean clone of commit 70c8798, with an empty HOME, took 5023 s (83.7 minutes) and exited 0, against the 90 minutes asked for and CI's limit of 120. signoff ran two simulations at a time. For its first 43 minutes the other six cores ran other simulations (the last copies of the crossing decks, then the crossings sweep), and later for about 8 minutes two cost runs, so the figure is not from a quiet machine. The modulator's 47 runs add up to 9908 s of bench time, measured from each run folder's files: mean512 1111 to 1250 s a corner, testmode 848 to 986 s, mean_g8 984 s, startup about 280 s and power 315 s. On all eight cores, with nothing else running, the same CI on a second clean clone took 1349 s (22.5 minutes), with the same verdicts and figures. The CI of commit c3df20b took 106.5 minutes on six cores, and its 563 minutes of bench time would have needed about four and a half hours on two.
 
 The controller idles at 5.33 uW (4.4 uA) in the power bench, with dout toggling at every cycle, against 2 uA in the supply-current budget of the plan, and the total stays 44 uW below the limit. Its deck runs with a 2 ns maximum step and KLU, with which it also runs through at ss_cold (design notes).
 

@@ -89,7 +89,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Every stop repeats to the picosecond.** A deck that stopped stopped again at the same time when it was run again, so each deck is one draw: a run that goes through shows that that deck, at that commit, goes through, and no more.
 - **trtol 56 screened over whole benches.** With the 2 ns maximum step, mean512 at ff_cold (0.0053%) and ss_hot_low (0.0058%), startup at ss_cold (72 cycles) and testmode at tt and ss_cold (counts 128 and 127) ran through, but testmode at ff_hot stopped at 9.14284 us with 'timestep too small ... cause unrecorded', 2.2 ns after a rising clock edge as ph1 rose, on steps of 20 to 40 ps; itl4 = 100 stopped at the same time. Runs of 60 cycles passed that time with the controller replaced by a source on short, with adc_bridge delays of 1 ns, with xtrtol 20 and with no maximum step, which shows only that the stop moves. With no maximum step every modulator bench ran through at its corners (testmode counts 129, 128 and 128 at tt, ss_cold and ff_hot; startup 63 and 72 cycles at tt and ss_cold; mean512 0.0055% and 0.0059% at tt and ss_cold; mean_g8 0.0667% at tt) except mean512 at ff_hot, which stopped at 67.268 us, 2.5 ns after a rising edge ('trouble with node vrefp', the first node in ngspice's order once vdd is ideal).
 - **Reference decoupling.** The references reach the IP through the board's 100 Ohm and nothing held them on chip: over 16 cycles of mean512 at tt both spiked by about 70 mV peak to peak at the clock edges (vrefp 0.654 to 0.726 V, vrefn 0.083 to 0.157 V), a reference error that follows the decisions. cells/dac.spice now carries 9.6 pF of cap_cmim on each reference, which held them to 8 mV peak to peak (0.694 to 0.702 V and 0.099 to 0.106 V) in the same run.
-  With the decoupling, trtol 56 and no maximum step, every modulator bench of CI ran through at its corners and so did mean512 at the five crossings, except mean_g8 at tt, which stopped at 86.018 us, 2.8 ns after a rising edge, with x2 at 3 mV as the latch resolved. Saved to that moment, the run was healthy: each 64-cycle window of the bitstream read 0.25, and the cycles took 240 to 274 timepoints each to the end. With the 2 ns maximum step as well, testmode at ff_hot stopped again with 'cause unrecorded', at 43.67 us. The mean_g8 stop, like one captured earlier at ss_cold (x2 at 1.2 mV), came as the latch resolved a small input, where its two sides stay close for nanoseconds.
+  With the decoupling, trtol 56 and no maximum step, every modulator bench of CI ran through at its corners and so did mean512 at the five crossings, except mean_g8 at tt, which stopped at 86.018 us, 2.8 ns after a rising edge, with x2 at 3 mV as the latch resolved. Saved to that moment, the run was healthy: each 64-cycle window of the bitstream read 0.25, and the cycles took 237 to 274 timepoints each to the end. With the 2 ns maximum step as well, testmode at ff_hot stopped again with 'cause unrecorded', at 43.67 us. The mean_g8 stop, like one captured earlier at ss_cold (x2 at 1.2 mV), came as the latch resolved a small input, where its two sides stay close for nanoseconds.
 - **Kept: breakpoints every 0.25 ns where the latch regenerates.** Three more sources in the board's train halve the gap from 1.75 to 7.25 ns after each rising edge. With the reference decoupling, trtol 56 (xtrtol 56 in testmode), the ramp train from 0.45 to 0.95 V of VDD and no maximum step, every modulator deck of CI ran through at its corners, and mean512 at the five crossings (figures in the README). It costs about 9% more iterations than without (testmode at ff_hot 588839 against 543261 over 477 cycles). No stop was seen with this setting, but one deck is one draw, and the cause inside the simulator is still not found.
 
 - **Modulator benches start from a supply ramp.** A DC operating point of the whole modulator did not converge, because the first integrator has no DC feedback and the latches have balance points. The benches ramp VDD over 1 us, which is how the board powers up as well.

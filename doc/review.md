@@ -28,7 +28,7 @@ Each finding of the design review is listed with what covers it now and its late
 | R22 | quant margin_ns to the fall of ph1, q as it reaches integ2 | as R2 |
 | R23 | model bench | not built (the model comes later) |
 | R24 | every modulator bench at its corners in CI, mean512 at the five crossings (sweeps/crossings.toml), the attempts in the design notes | Met by runs, cause not found. With one setting (reltol 1e-4, trtol 56, xtrtol 56 in testmode, no maximum step, the board's breakpoint trains with 0.25 ns where the latch regenerates, and the DAC cell's reference decoupling) every modulator deck of CI ran through at its corners in the two-core CI of commit 70c8798, and mean512 at the five crossings in the sweep of commit 70c8798 (SIGNOFF PASS, 1787 s): ss_hot_low 0.0054%, ff_hot_low 0.0043%, ff_cold 0.0046%, ss_cold_fastpass 0.0046%, ff_hot_slowpass 0.0055%. A run repeats to the picosecond, so each deck is one draw: without the 0.25 ns breakpoints mean_g8 stopped at tt, and with a 2 ns maximum step testmode stopped at ff_hot (design notes). The controller's power deck now runs through at ss_cold with a 2 ns cap and KLU. |
-| R25 | .ci/run pinned to two cores on a clean clone, rusage on mean_g8 at tt | Met. `taskset -c 0,1 bash .ci/run` on a clean clone of commit 70c8798 took 83.7 minutes (5023 s, exit 0), its first 30 minutes beside the crossings sweep on the other six cores; on all eight cores it took 22.5 minutes (1349 s) with the same verdicts and figures. The cost a cycle is still over its budget (R12). |
+| R25 | .ci/run pinned to two cores on a clean clone, rusage on mean_g8 at tt | Met. `taskset -c 0,1 bash .ci/run` on a clean clone of commit 70c8798 took 83.7 minutes (5023 s, exit 0), its first 43 minutes beside other simulations on the other six cores, the crossings sweep among them; on all eight cores it took 22.5 minutes (1349 s) with the same verdicts and figures. The cost a cycle is still over its budget (R12). |
 | R26 | reading | signoff/ holds only the modulator and integ1 configurations, which CI runs; the crossings, overload and settle2 live in sweeps/crossings.toml with make targets. overload and settle2 are no longer listed in signoff/modulator.toml. |
 | S1 | logic bench with a DC reading | dc_read is in rtl/testctl.sv. The logic bench is not built yet, so no run covers it. |
 | S2 | project row ota1_offset, 8 samples at every corner | worst sample 1.46 / 1.47 / 1.44 mV against 3 mV, on the extracted integ1 (two-core CI of commit 70c8798). With 8 samples this is not a 3-sigma bound. |
