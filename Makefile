@@ -9,9 +9,19 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
 
-.PHONY: all build layout layout-png test unit signoff crossings overload settle2 clean
+.PHONY: all transistors build layout layout-png test unit signoff crossings overload settle2 clean spectrum spectrum-record
 
-all: build layout
+# The main job is the model at tt: its block runs, the trim search and the 65536-sample records, in a few minutes.
+MODEL_RUN := build/signoff/model_tt
+
+all: build layout $(PYTHON)
+	signoff sim signoff/modulator.toml model --corner tt --out $(MODEL_RUN)
+	$(PYTHON) scripts/spectrum.py $(MODEL_RUN)/spec/model/tt/worst_tone.txt --plot build/model_spectrum.png \
+		--title "model at tt, G = 1, -3 dBFS, worst tone (make)"
+	@echo "spectrum plot: build/model_spectrum.png"
+
+# the transistor modulator at G = 8 and tt, about 20 minutes
+transistors: build layout
 	signoff sim signoff/modulator.toml mean_g8 --corner tt
 
 build: build/testctl.spice build/testctl_cosim.vvp
@@ -39,7 +49,7 @@ layout-png: build/layout/integ1.gds
 
 $(PYTHON):
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet pytest numpy
+	$(PYTHON) -m pip install --quiet pytest numpy matplotlib
 
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
@@ -70,3 +80,55 @@ settle2: build layout
 
 clean:
 	rm -rf build
+
+# Transistor spectrum, outside CI: about two hours on one core at tt. spectrum-record analyses the run's
+# record and writes doc/ whether or not the run and its figures hold, so a failed run is kept as well.
+SPECTRUM_RUN := build/signoff/crossings.sim.spectrum/spec/spectrum/tt
+
+# The status file keeps the commit that the run started from, with a 1 when the tree had changes.
+spectrum: layout
+	@start=$$(date +%s); commit=$$(git rev-parse --short HEAD); \
+	changed=$$([ -z "$$(git status --porcelain -- cells benches sweeps)" ] && echo 0 || echo 1); \
+	signoff sim sweeps/crossings.toml spectrum --corner tt > build/spectrum.log 2>&1; \
+	echo "$$? $$start $$(date +%s) $$commit $$changed" > build/spectrum.status
+	@$(MAKE) --no-print-directory spectrum-record
+
+spectrum-record: $(PYTHON)
+	@read status start end commit changed < build/spectrum.status || { echo "build/spectrum.status: no run of make spectrum" >&2; exit 1; }; \
+	rm -f doc/spectrum_transistor.png; \
+	figures=$$($(PYTHON) scripts/spectrum.py $(SPECTRUM_RUN)/spectrum_bits.txt --plot doc/spectrum_transistor.png \
+		--title "Transistor modulator at tt, G = 1, -3 dBFS at 7812.5 Hz" 2>&1); analysed=$$?; \
+	[ -n "$$commit" ] || { commit=$$(git rev-parse --short HEAD); changed=1; }; \
+	[ "$$changed" = 0 ] || commit="$$commit with uncommitted changes"; \
+	{ echo "Transistor spectrum at tt (1.2 V, 27 C), G = 1, 0.4247 V differential peak (-3 dBFS) at 7812.5 Hz"; \
+	  echo "Run: signoff sim sweeps/crossings.toml spectrum --corner tt, then scripts/spectrum.py on its record"; \
+	  echo "Commit: $$commit"; \
+	  echo "Simulation finished: $$(date -u -d @$$end '+%Y-%m-%d %H:%M UTC') after $$((end - start)) s, exit status $$status (log in build/spectrum.log)"; \
+	  echo "Cycles: 200 skipped, then the record"; \
+	  echo "Analysed: $$(date -u '+%Y-%m-%d %H:%M UTC'), exit status $$analysed"; \
+	  echo "$$figures"; } > doc/spectrum_transistor.txt; \
+	cat doc/spectrum_transistor.txt; \
+	[ "$$status" = 0 ] && [ "$$analysed" = 0 ]
+
+# The test controller through the stock OpenROAD flow, about a minute on two cores
+.PHONY: flow
+flow:
+	signoff sim signoff/modulator.toml flow
+
+# Datasheet plots in doc/ from recorded runs: the model at tt and its SNDR sweep, gain at three corners, power at
+# tt, each on one core (about 40 minutes). TRANSISTOR_RUN=build/signoff/crossings.sim.spectrum adds the overlay
+# of the transistor spectrum.
+PLOTS := build/signoff/plots
+PLOTS_SWEEP := build/datasheet_sweep
+.PHONY: datasheet-plots
+datasheet-plots: build layout $(PYTHON)
+	signoff sim signoff/modulator.toml model --corner tt -j 1 --out $(PLOTS)_model
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim signoff/modulator.toml gain --corner $$corner -j 1 --out $(PLOTS)_gain_$$corner || exit 1; \
+	done
+	signoff sim signoff/modulator.toml power --corner tt -j 1 --out $(PLOTS)_power
+	$(PYTHON) scripts/datasheet_plots.py sweep --model-run $(PLOTS)_model --work $(PLOTS_SWEEP) \
+		--table $(PLOTS_SWEEP)/sndr_sweep.csv
+	$(PYTHON) scripts/datasheet_plots.py plots --model-run $(PLOTS)_model --sweep $(PLOTS_SWEEP)/sndr_sweep.csv \
+		--gain-run $(PLOTS)_gain_tt --gain-run $(PLOTS)_gain_ss_cold --gain-run $(PLOTS)_gain_ff_hot \
+		--power-run $(PLOTS)_power $(if $(TRANSISTOR_RUN),--transistor-run $(TRANSISTOR_RUN)) --out doc

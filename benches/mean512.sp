@@ -26,6 +26,9 @@ let half_supply = supply / 2
 set half = "$&half_supply"
 set expected = "$&expected"
 echo "expected = $expected"
+let pins_trace = inp - inn
+meas tran pins avg pins_trace from=10u to=90u
+echo "pins_v = $&pins"
 
 * dout sampled at kT + T/2, the clock's rising edge, where the controller counts
 * Saving starts at T/2, so the grid of linearize falls on those edges.

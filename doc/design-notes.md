@@ -97,3 +97,11 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Overload bench reported no recovery when the loop had recovered.** After 1.3 FS for 40 cycles even the ideal loop needs about 73 cycles before a 63-bit triangular mean stays within 2% FS, and an 80-cycle window was too short. A plain 64-bit mean also settled one bit off (0.219 against 0.25). The window after the overload is now 100 cycles, and the ideal triangle's own delay is printed beside each recovery.
 - **Controller power deck at ten times the timepoints it needs.** The controller alone runs through without a maximum step, and with none it took 1353 timepoints where the 0.2 ns step took 13266, for 5.27 uW against 5.36 uW at tt. The controller deck now runs without a maximum step.
 - **ota1_offset failed at the crossings with a correct figure.** With nominal devices the offset is only its systematic part (0.4 uV), and signoff read 0.0004 mV as a missing unit prefix. The crossings configuration lists offset_mv under the gain bench's as_printed. No limit changed.
+
+## Model, its block runs and the controller
+
+- **Quantizer deck had no operating point at ss_cold.** The model's quantizer run (benches/model_quant.sp) started from a DC operating point, which converged at tt and ff_hot but not at ss_cold ('Transient op failed, timestep too small', trouble with node vrefp), because the StrongARM latch and the SR latch have balance points. The deck now ramps VDD over 300 ns under live references, as the board does, and reads decisions from the third cycle on.
+- **mean512's command read its own figure as a failure.** The first version of benches/spicerun.py failed any log line that held the word "error", and the transistor deck prints error_pct, so three 18-minute runs ended after the transistors with a failure. The pattern now matches "error" only as a whole word. Their figures (0.0051, 0.0055 and 0.0044%) were the same as in CI's deck runs, which showed that the composed deck simulates exactly what signoff's deck did.
+- **A short input pair that broke the drawn OTA instead of only adding noise.** The first try at the model fault shortened the pair to 0.3 um in layout/ota1.py alone. The gate stubs sit 1.34 um into each device, which is the middle of a 2 um gate and lands on a drain strip at 0.3 um, so the extracted OTA had shorted nodes and the integrator did not integrate (a gain of 0.002 at 10 kHz). The fault now moves the stubs to the new gate centre. At 0.3 um with all eight fingers the noise rose from 173 to 253 nV/rtHz and sndr_g1 still read 76.23 dB at tt, so the fault also halves the fingers (two a side), which gives 74.52 dB and a dynamic range of 84.3 dB.
+- **Density markers in the controller's flow.** The flow's own KLayout check reports 13 markers on the routed controller, all of them global density and 800 um coverage rules (Activ, GatPoly, Metal1 to Metal5 at 11 to 24% against 15 to 35%). Those rules are judged on the whole chip after fill, and the stock fill cannot reach them on a 138 um block, so the flow bench prints them as drc_density_markers and counts every other rule in violations.
+- **Icarus and $isunknown.** Icarus 13 returns 1 from `$isunknown` on a concatenation even when every bit is known, so the reset and logic benches test for unknowns with a reduction XOR.
