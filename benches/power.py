@@ -17,64 +17,22 @@ Prints modulator_uw, logic_uw and total_uw. Exits non-zero when either simulatio
 its figure.
 """
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$")
-FAILURE = re.compile(r"timestep too small|simulation\(s\) aborted|error", re.IGNORECASE)
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-
-def modulator_top():
-    """cells/modulator.spice without its .include lines: the leaf cells come from $SIGNOFF_NETLIST."""
-    lines = (ROOT / "cells" / "modulator.spice").read_text().splitlines()
-    return "\n".join(line for line in lines if not line.lower().startswith(".include"))
-
-
-def compose(title_deck, parts):
-    """The deck's title line first, then the parts, then the rest of the deck."""
-    text = title_deck.read_text()
-    title, _, body = text.partition("\n")
-    return "\n".join([title] + parts + [body])
-
-
-def run(deck_text, name, workdir):
-    deck = workdir / f"{name}.sp"
-    deck.write_text(deck_text)
-    log = workdir / f"{name}.log"
-    result = subprocess.run(
-        ["ngspice", "-b", str(deck)], cwd=workdir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True
-    )
-    log.write_text(result.stdout)
-    if result.returncode != 0:
-        sys.exit(f"{name}: ngspice exited with {result.returncode}; see {log}")
-    failures = [line for line in result.stdout.splitlines() if FAILURE.search(line)]
-    if failures:
-        sys.exit(f"{name}: {failures[0].strip()}; see {log}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
-
-
-def figure(figures, name, deck):
-    if name not in figures:
-        sys.exit(f"{deck}: no line '{name} = number' was printed")
-    return figures[name]
+from spicerun import ROOT, SimulationError, compose, need, run, without_includes  # noqa: E402
 
 
 def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    workdir = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ.get("SIGNOFF_HEADER", "")
+    netlist = os.environ.get("SIGNOFF_NETLIST", "")
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
     kit_cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     controller = ROOT / "build" / "testctl.spice"
     for path in (header, netlist, kit_cells, controller):
-        if not Path(path).is_file():
+        if not path or not Path(path).is_file():
             sys.exit(f"missing input: {path}")
 
     modulator = compose(
@@ -82,7 +40,7 @@ def main():
         [
             f".include {header}",
             f".include {netlist}",
-            modulator_top(),
+            without_includes(ROOT / "cells" / "modulator.spice"),
             (ROOT / "benches" / "board.spice").read_text(),
         ],
     )
@@ -91,8 +49,11 @@ def main():
         [f".include {header}", f".include {kit_cells}", f".include {controller}"],
     )
 
-    modulator_uw = figure(run(modulator, "modulator", workdir), "modulator_uw", "power_modulator")
-    logic_uw = figure(run(logic, "logic", workdir), "logic_uw", "power_logic")
+    try:
+        modulator_uw = need(run(modulator, "modulator", workdir)[0], "modulator_uw", "power_modulator")
+        logic_uw = need(run(logic, "logic", workdir)[0], "logic_uw", "power_logic")
+    except SimulationError as problem:
+        sys.exit(f"power: {problem}")
     print(f"modulator_uw = {modulator_uw:.4g}")
     print(f"logic_uw = {logic_uw:.4g}")
     print(f"total_uw = {modulator_uw + logic_uw:.4g}")

@@ -80,13 +80,13 @@ covering run is kept in the review table beside this document.
      - major
      - The model takes OTA1's offset and the input-to-DAC path ratio from block runs at the same corner and
        starts from the same reset state.
-     - model_agreement at every corner
+     - model_agreement (mean512's model_gap_pct) at every corner, in CI's run of commit CI_COMMIT
    * - S1
      - The controller always shorts the inputs before it counts, so a count at a tester-applied DC input
        (which the production procedure needs for each gain step) reads the switch divider instead.
      - major
      - A dc_read input keeps short low in test mode, with the same wait, count and shift-out.
-     - logic bench (a DC reading), not built yet
+     - logic bench: DC readings with dc_read high at G = 1 and G = 8, in CI's run of commit CI_COMMIT
    * - S2
      - OTA1's random offset is the main error in the shorted-input count, but the testmode row runs no
        mismatch, and the gain bench cancels offset on purpose. 8 mV at G = 1 gives 3.4 counts in 256.
@@ -162,7 +162,7 @@ beside this document gives each result.
      - minor
      - None now. If sndr_g1 or dr keeps less than 3 dB of margin at any corner, OTA1's flicker noise is
        lowered first.
-     - the model rows at every corner (not built yet)
+     - the model rows at every corner
    * - R18
      - With retiming at ph2, d changes a few ns after the clock falls, which is at multiples of T, so a
        bench that samples dout at kT samples on the edge.
@@ -180,7 +180,7 @@ beside this document gives each result.
        elsewhere), so a model bench that reports one tone can hide a miss of sndr_g1.
      - major
      - The model bench reports the worst of at least three tones spread over the band, with their bins.
-     - model sndr_db at every corner (not built yet)
+     - model sndr_db at every corner, the worst of four tones
    * - R21
      - The cost argument rested on reduced runs. With a 0.2 ns step still forced a cycle costs at least 781
        timepoints, and five kit delay cells take about 400 timepoints a cycle.
@@ -199,7 +199,7 @@ beside this document gives each result.
      - The plan's SQNR figures came from 16384 samples and one tone and were about 2 dB high.
      - minor
      - Restated from 65536-sample records at several tones.
-     - the model bench (not built yet)
+     - the model bench
 
 Review of the corners-and-layout landings
 -----------------------------------------
@@ -263,7 +263,7 @@ Changes to the plan since the review
        DC input with short held low.
      - minor
      - testctl ports
-     - logic bench, not built yet
+     - logic bench
    * - C3
      - The non-overlap delays come from a two-section rppd and cap_cmim ladder sensed by kit inverters,
        instead of 15 kit delay cells. The delay cells switched about 60 internal nodes at every clock

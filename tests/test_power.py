@@ -24,7 +24,7 @@ exit "${FAKE_RC:-0}"
 def project(tmp_path):
     """A copy of the files that power.py reads, with a made-up kit and controller netlist."""
     root = tmp_path / "project"
-    for name in ("benches/power.py", "benches/power_modulator.sp", "benches/power_logic.sp",
+    for name in ("benches/power.py", "benches/spicerun.py", "benches/power_modulator.sp", "benches/power_logic.sp",
                  "benches/board.spice", "cells/modulator.spice"):
         (root / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(PROJECT / name, root / name)

@@ -1,0 +1,82 @@
+# drystone-baseband datasheet
+
+drystone-baseband is a second-order hybrid continuous-time/discrete-time sigma-delta modulator for one 25 kHz baseband channel on IHP SG13G2. It samples at 6.4 MHz (OSR 128) and gives a one-bit stream, dout, whose mean follows the input. The first integrator is active-RC, and its input resistor bank sets the gain G = code + 1 (1 to 8) while the DAC resistor stays fixed, so the loop does not change with the gain. A 3-bit tuning bank trims the first integrator's R * C1 against process. The second integrator is switched-capacitor, the quantizer a StrongARM latch, and a kit flip-flop retimes each decision at the start of ph2 to drive the NRZ resistive DAC. A test controller shorts the inputs, counts the ones of dout over 4096 or 256 clocks and shifts the count out, for production test.
+
+The figures below come from three kinds of run, and each says which:
+
+- **model**: the timed real-number SystemVerilog model (model/modulator.sv), whose parameters the model bench takes from ngspice runs of the cells at the same corner. Its noise is an estimate from .noise of the first integrator, because ngspice's devices make no noise in a transient.
+- **extracted**: transistor runs in which integ1 (OTA1, the resistor bank and the tuning banks) is the netlist that Magic extracted from its layout, and every other block is a schematic.
+- **schematic**: transistor runs of schematic blocks only.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| inp, inn | analog in | Differential input, common mode 0.40 V. Full scale is 0.6 V / G differential peak |
+| vrefp, vrefn | analog in | References, 0.70 V and 0.10 V. Full scale is VREFP - VREFN |
+| ibias | analog in | Bias current, 2 uA into the pin |
+| clk | in | Sampling clock, 6.4 MHz, from 0 to VDD |
+| g2 g1 g0 | in | Gain code, G = code + 1 |
+| t2 t1 t0 | in | R * C1 tuning code, 4 nominal, set by the production trim |
+| short | in | Shorts the inputs through a transmission gate (driven by the test controller) |
+| dout | out | Bitstream, 1 for a positive decision. It changes 2 to 4 ns after clk falls and is read at the rising edge of clk |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+The test controller (rtl/testctl.sv) sits beside the modulator.
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk, dout | in | From the modulator's clock and output |
+| rst_n | in | Reset, active low |
+| test_en | in | Starts a test. Dropping it resets the controller and releases short at once |
+| win256 | in | 256-clock window instead of 4096 |
+| dc_read | in | Keeps the inputs unshorted, for a reading at a tester-applied input |
+| short | out | To the modulator's short pin |
+| sdo, sdo_valid | out | The 13-bit count, MSB first, while sdo_valid is high |
+| done | out | High after the shift |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | -40 to 85 C |
+| Clock | 6.4 MHz |
+| Signal band | 25 kHz |
+| Gain | 1 to 8 in steps of 1 |
+
+The corners simulated are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives). The block benches and mean512 also ran at five crossings of these ranges (README).
+
+## Results
+
+RESULTS_TABLE
+
+The model reports the worst of four tones at -3 dBFS, at bins 31, 83, 157 and 233 of 65536 samples (3.0, 8.1, 15.3 and 22.8 kHz). Bin 83 was the worst at every corner, because its third harmonic falls in band, and it also sets the SFDR, which misses the 85 dB stretch row. The dynamic range is G = 1 full scale against the in-band noise floor at G = 8 referred to the input. The noise in both figures is the .noise estimate, averaged in power over 100 Hz to 25 kHz with flicker included: 173 nV/rtHz at G = 1 and 75 nV/rtHz at G = 8 at tt, referred to the input pins, of which the resistors give 126 nV/rtHz at G = 1.
+
+## Plots
+
+SNDR against input amplitude, model at tt (`make datasheet-plots`, scripts/datasheet_plots.py):
+
+![SNDR against amplitude](sndr_vs_amplitude.png)
+
+Output spectrum of the model at tt, G = 1, -3 dBFS, bin 83:
+
+![model spectrum](spectrum_model.png)
+
+SPECTRUM_TRANSISTOR
+
+Gain error of each code at the three corners, transistor gain bench with 8 mismatch samples, integ1 extracted:
+
+![gain codes](gain_codes.png)
+
+Supply power at G = 8 and tt, from the power bench (integ1 extracted), against the supply-current budget:
+
+![power](power.png)
+
+The drawn integ1 (351.4 x 276.2 um):
+
+![integ1 layout](integ1_layout.png)
+
+## Production test and trim
+
+The production procedure (doc/test-procedure.md) derives OTA1's offset from a shorted count and each gain step from counts at plus and minus half of that code's full scale, all over 4096 clocks, where one count is 0.049% of full scale. The tuning code is the one whose R * C1 lies nearest 625 ns (T / 0.25). The model bench finds it from the first integrator's transfer at 10 kHz at each code, as a trim would: code 4 at tt, 2 at ss_cold and 6 at ff_hot.
