@@ -80,13 +80,13 @@ covering run is kept in the review table beside this document.
      - major
      - The model takes OTA1's offset and the input-to-DAC path ratio from block runs at the same corner and
        starts from the same reset state.
-     - model_agreement (mean512's model_gap_pct) at every corner, in CI's run of commit CI_COMMIT
+     - model_agreement (mean512's model_gap_pct) at every corner, in CI's run of commit 4cbc567
    * - S1
      - The controller always shorts the inputs before it counts, so a count at a tester-applied DC input
        (which the production procedure needs for each gain step) reads the switch divider instead.
      - major
      - A dc_read input keeps short low in test mode, with the same wait, count and shift-out.
-     - logic bench: DC readings with dc_read high at G = 1 and G = 8, in CI's run of commit CI_COMMIT
+     - logic bench: DC readings with dc_read high at G = 1 and G = 8, in CI's run of commit 4cbc567
    * - S2
      - OTA1's random offset is the main error in the shorted-input count, but the testmode row runs no
        mismatch, and the gain bench cancels offset on purpose. 8 mV at G = 1 gives 3.4 counts in 256.

@@ -49,7 +49,33 @@ The corners simulated are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow pas
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from CI's `signoff run` of commit 4cbc567 unless another run is named. Transistor figures are the worst over the corners and, where samples are named, over 8 fixed-seed mismatch samples.
+
+| Parameter | Condition | Specification | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| Peak SNDR | G = 1, -3 dBFS, worst of four tones | at least 76 dB | 77.05 dB | 77.45 dB | 77.73 dB | model, noise estimated |
+| Dynamic range | G = 1 full scale to the G = 8 floor | at least 86 dB | 91.46 dB | 92.43 dB | 90.69 dB | model, noise estimated |
+| SFDR | G = 1, -3 dBFS, worst tone | 85 dB (stretch) | 80.06 dB | 80.21 dB | 80.86 dB | model |
+| Gain error, worst code | untrimmed, 8 samples | at most 1% | 0.123% | 0.380% | 0.180% | integ1 extracted |
+| Bitstream mean error | G = 1, 0.25 FS, 512 cycles | at most 2% FS | 0.0051% | 0.0055% | 0.0044% | integ1 extracted |
+| Bitstream mean error | G = 8, 0.25 FS, 512 cycles | at most 2% FS | 0.067% | | | integ1 extracted |
+| Model against transistors | mean of the same 512 decisions | at most 1% FS | 0 | 0 | 0 | model and integ1 extracted |
+| Shorted test count | 256 clocks, from mid-scale | at most 1% FS | 0 (128) | 0 (128) | 0 (128) | integ1 extracted, controller in d_cosim |
+| Supply power | G = 8, controller held in reset | at most 120 uW | 75.8 uW | | | integ1 extracted |
+| Start-up | supply ramp to settled output common modes | at most 100 cycles | 63 | 72 | 62 | integ1 extracted |
+| OTA1 phase margin | loaded loop, worst code | at least 55 deg | 69.9 deg | 73.1 deg | 62.7 deg | schematic |
+| OTA1 common-mode phase margin | loaded loop | at least 55 deg | 62.5 deg | 67.3 deg | 56.5 deg | schematic |
+| OTA2 phase margin | worse of ph1 and ph2 | at least 55 deg | 81.6 deg | 86.7 deg | 78.6 deg | schematic |
+| Tuning range of C1 | codes 0 and 7 against code 4 | -25% / +25% | -36.4% / +27.3% | -36.4% / +27.3% | -36.4% / +27.3% | schematic |
+| Tuning code picked by the trim | R * C1 nearest 625 ns | | 4 | 2 | 6 | model bench, integ1 extracted |
+| OTA1 offset | 8 samples | | 1.46 mV | 1.47 mV | 1.44 mV | integ1 extracted |
+| Input noise, averaged over 100 Hz to 25 kHz | G = 1 / G = 8, at the pins | | 173 / 75 nV/rtHz | 157 / 67 nV/rtHz | 183 / 80 nV/rtHz | .noise of integ1 extracted, estimate |
+| x1 and x2 peak, per side | G = 1, -3 dBFS | 0.3 V and 0.2 V (budget) | 0.201 / 0.109 V | 0.202 / 0.112 V | 0.207 / 0.114 V | model |
+| Controller bench | around the model | 0 failures | 0 | | | RTL and model |
+| Controller reset test | unknown outputs after reset | 0 | 0 | | | RTL |
+| Controller flow | routing, antenna, DRC violations; worst slack | 0; at least 0 ns | 0; 0.112 ns | | | stock OpenROAD flow, slow and fast corners |
+| integ1 area | drawn, DRC clean, LVS matched | | 97338 um2 | | | layout |
+
 
 The model reports the worst of four tones at -3 dBFS, at bins 31, 83, 157 and 233 of 65536 samples (3.0, 8.1, 15.3 and 22.8 kHz). Bin 83 was the worst at every corner, because its third harmonic falls in band, and it also sets the SFDR, which misses the 85 dB stretch row. The dynamic range is G = 1 full scale against the in-band noise floor at G = 8 referred to the input. The noise in both figures is the .noise estimate, averaged in power over 100 Hz to 25 kHz with flicker included: 173 nV/rtHz at G = 1 and 75 nV/rtHz at G = 8 at tt, referred to the input pins, of which the resistors give 126 nV/rtHz at G = 1.
 

@@ -101,7 +101,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 ## Model, its block runs and the controller
 
 - **Quantizer deck had no operating point at ss_cold.** The model's quantizer run (benches/model_quant.sp) started from a DC operating point, which converged at tt and ff_hot but not at ss_cold ('Transient op failed, timestep too small', trouble with node vrefp), because the StrongARM latch and the SR latch have balance points. The deck now ramps VDD over 300 ns under live references, as the board does, and reads decisions from the third cycle on.
-- **mean512's command read its own figure as a failure.** The first version of benches/spicerun.py failed any log line that held the word "error", and the transistor deck prints error_pct, so three 18-minute runs ended after the transistors with a failure. The pattern now matches "error" only as a whole word. Their figures (0.0051, 0.0055 and 0.0044%) were the same as in CI's deck runs, which showed that the composed deck simulates exactly what signoff's deck did.
+- **mean512's command read its own figure as a failure.** The first version of benches/spicerun.py failed any log line that held the word "error", and the transistor deck prints error_pct, so three 18-minute runs ended after the transistors with a failure. The pattern now matches "error" only as a whole word. Their figures (0.0051, 0.0055 and 0.0044%) were the same as in CI's deck runs of commit 70c8798, which suggests that the composed deck follows the same trajectory as the deck signoff wrote. A second try then stopped on the meas line of the new pins_v figure, which ngspice prints with its from and to, so the deck now echoes it.
 - **A short input pair that broke the drawn OTA instead of only adding noise.** The first try at the model fault shortened the pair to 0.3 um in layout/ota1.py alone. The gate stubs sit 1.34 um into each device, which is the middle of a 2 um gate and lands on a drain strip at 0.3 um, so the extracted OTA had shorted nodes and the integrator did not integrate (a gain of 0.002 at 10 kHz). The fault now moves the stubs to the new gate centre. At 0.3 um with all eight fingers the noise rose from 173 to 253 nV/rtHz and sndr_g1 still read 76.23 dB at tt, so the fault also halves the fingers (two a side), which gives 74.52 dB and a dynamic range of 84.3 dB.
+- **Model gap at the edge of a bit.** With the pins' input taken from the log at seven digits (0.1499378 V), the model's 512-bit mean at tt was 0.2539 against the transistors' 0.25, a gap of one bit (0.39%). With the six digits that the deck echoes (0.149938 V) it was 0.25, a gap of 0. A second-order loop's count over a fixed window moves by a bit for such small changes of input or start, so model_gap_pct reads 0 or 0.39% and the 1% limit holds either way.
 - **Density markers in the controller's flow.** The flow's own KLayout check reports 13 markers on the routed controller, all of them global density and 800 um coverage rules (Activ, GatPoly, Metal1 to Metal5 at 11 to 24% against 15 to 35%). Those rules are judged on the whole chip after fill, and the stock fill cannot reach them on a 138 um block, so the flow bench prints them as drc_density_markers and counts every other rule in violations.
 - **Icarus and $isunknown.** Icarus 13 returns 1 from `$isunknown` on a concatenation even when every bit is known, so the reset and logic benches test for unknowns with a reduction XOR.

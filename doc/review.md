@@ -11,25 +11,25 @@ Each finding of the design review is listed with what covers it now and its late
 | R5 | gain bench with four slopes, and the 2 mV run of R15 | see R15 |
 | R6 | testmode bench: abort mid-count, re-entry, count, exit and normal mean | In the two-core CI of commit 70c8798, at every corner the test aborted mid-count shifts nothing out, short is released 1.72 to 1.73 ns after test_en falls, and the re-entered count is 128 of 256. The normal mean over the 32 cycles after exit is 0.0625 / 0.0625 / 0.125 against 0.059 / 0.061 / 0.057 expected (tt / ss_cold / ff_hot): within one count of 32 at tt and ss_cold, and 1.1 counts off at ff_hot. |
 | R7 | stab1 cm_pm_deg at ss_cold, startup at ss_cold | cm_pm_deg 67.3 at ss_cold, startup 72 cycles at ss_cold. After OTA1 got fewer, wider fingers the thinnest common-mode margin is 55.8 degrees at ff_hot_low (`signoff sim signoff/crossings.toml stab1` at each crossing on the circuit of commit 6bbf0c4), above the 55 degree limit and below the 60 degree budget. |
-| R8 | model x1_peak, x2_peak | not built (the model comes later). Ci2 is 7 units in integ2. |
+| R8 | model x1_peak, x2_peak | Over the 65536-sample records at -3 dBFS at the chosen tuning code, x1 peaks at 0.201 / 0.202 / 0.207 V and x2 at 0.109 / 0.112 / 0.114 V per side (tt / ss_cold / ff_hot), against 0.3 and 0.2 V. ss_cold runs at 1.08 V. Ci2 is 7 units in integ2. |
 | R9 | stab2 in both phases, settle2 | pm_ota2 81.6 / 86.7 / 78.6 degrees, worse phase ph2. settle2 at tt (signoff sim, because `signoff run` skips benches that no row uses): step errors -0.36% and -0.27%. |
 | R10 | measured cost per cycle in the README, CI's run time | see R12 |
-| R11 | model_agreement | not built (the model comes later) |
+| R11 | model_agreement | mean512 runs the transistor deck and then the model at the pins' DC input, with OTA1's offset and the path ratios from block runs at that corner, both integrators empty at time zero and decisions 64 to 575 in both: model_gap_pct 0 / 0 / 0 (tt / ss_cold / ff_hot). One bit of 512 is 0.39%, and a trial at tt with the input 0.4 uV away gave 0.39%, so the gap is a bit either way. |
 | R12 | rusage on mean_g8 over 64 and 192 cycles at tt; mean512 at every corner and crossing | Not met. With the benches of commit 70c8798 (trtol 56, no maximum step, 0.25 ns breakpoints where the latch regenerates, reference decoupling) the 64-cycle deck took 86974 iterations and 125.6 s of CPU (1.96 s a cycle) beside CI's two runs, against 174316 iterations and 273.6 s with the benches of commit 55fdd54; past the start a cycle costs 1264 iterations and about 1.7 s (192 cycles: 248726 iterations, 340.2 s), against 1.4 s. Listed as simulation_cost with that figure (README, design notes). |
 | R13 | quant bench at integ2's common mode at each corner | x2 common mode taken from integ2 in the same deck: 0.503 / 0.515 / 0.488 V (tt / ss_cold / ff_hot, signoff sim). |
 | R14 | quant and stab2 at the crossings | kit cells only in the phase generator. quant_margin at least 72.9 ns and pm_ota2 at least 76.6 degrees at the five crossings (crossings run). |
 | R15 | gain bench with and without 2 mV at one OTA1 input (`--at vos_test=2m`) | No code moved by more than 0.0035% at tt, ss_cold and ff_hot (signoff sim on the merged first integrator, nominal devices). The bench now holds OTA1 in a servo loop until the ramps, so its offset no longer disturbs the slopes. With the gain deck of commit c3df20b (20 ns hold, reltol 1e-3, KLU, noopiter), 2 mV against 1 nV on the same schematic pieces moved no code by more than 0.0017, 0.0008 and 0.0041 points at tt, ss_cold and ff_hot (`signoff sim signoff/modulator.toml gain --samples 0 --at vos_test=...`, this session). |
 | R16 | stab1 dc_gain_db over a 0.3 V swing per side, beside gain_error | dc_gain_db 75.3 / 75.5 / 71.9 dB over the swing (tt / ss_cold / ff_hot, `signoff sim` of stab1 after OTA1 got fewer fingers), below the 72 dB budget only at ff_hot. gain_error on the extracted integ1 stays under 0.6% at every corner (R3), so OTA1's gain was not raised. |
-| R17 | the model rows | not built (the model comes later) |
+| R17 | the model rows | sndr_g1 77.05 / 77.45 / 77.73 dB and dr 91.46 / 92.43 / 90.69 dB, with the .noise estimate of integ1 (173 nV/rtHz at G = 1 at tt). sndr_g1 has 1.05 to 1.73 dB of margin, less than the 3 dB asked, so OTA1's flicker noise is to come down next (R27). |
 | R18 | mean512, mean_g8, testmode, startup and overload sample at kT + T/2 | In each deck saving starts at T/2, so the once-a-cycle grid falls on the clock's rising edge. mean_g1 and function_tt as in the README. |
 | R19 | reading | The review table, the design notes and the design review are in doc/. |
-| R20 | model sndr_db | not built (the model comes later) |
+| R20 | model sndr_db | The worst of bins 31, 83, 157 and 233 at -3 dBFS, each printed: bin 83 (8.1 kHz) at every corner, 77.05 dB at tt against 79.8 to 80.3 dB at the others. |
 | R21 | rusage on mean_g8, mean512 at ss_cold | as R12. The phase generator holds four kit delay cells, the fewest that give 0.3 ns of lag and 0.5 ns of non-overlap at ff, 1.32 V and -40 C. OTA1 has 48 extracted devices in place of 106. |
 | R22 | quant margin_ns to the fall of ph1, q as it reaches integ2 | as R2 |
-| R23 | model bench | not built (the model comes later) |
+| R23 | model bench | Every record is 65536 samples, at four tones. |
 | R24 | every modulator bench at its corners in CI, mean512 at the five crossings (sweeps/crossings.toml), the attempts in the design notes | Met by runs, cause not found. With one setting (reltol 1e-4, trtol 56, xtrtol 56 in testmode, no maximum step, the board's breakpoint trains with 0.25 ns where the latch regenerates, and the DAC cell's reference decoupling) every modulator deck of CI ran through at its corners in the two-core CI of commit 70c8798, and mean512 at the five crossings in the sweep of commit 70c8798 (SIGNOFF PASS, 1787 s): ss_hot_low 0.0054%, ff_hot_low 0.0043%, ff_cold 0.0046%, ss_cold_fastpass 0.0046%, ff_hot_slowpass 0.0055%. A run repeats to the picosecond, so each deck is one draw: without the 0.25 ns breakpoints mean_g8 stopped at tt, and with a 2 ns maximum step testmode stopped at ff_hot (design notes). The controller's power deck now runs through at ss_cold with a 2 ns cap and KLU. |
 | R25 | .ci/run pinned to two cores on a clean clone, rusage on mean_g8 at tt | Met. `taskset -c 0,1 bash .ci/run` on a clean clone of commit 70c8798 took 83.7 minutes (5023 s, exit 0), its first 43 minutes beside other simulations on the other six cores, the crossings sweep among them; on all eight cores it took 22.5 minutes (1349 s) with the same verdicts and figures. The cost a cycle is still over its budget (R12). |
 | R26 | reading | signoff/ holds only the modulator and integ1 configurations, which CI runs; the crossings, overload and settle2 live in sweeps/crossings.toml with make targets. overload and settle2 are no longer listed in signoff/modulator.toml. |
-| S1 | logic bench with a DC reading | dc_read is in rtl/testctl.sv. The logic bench is not built yet, so no run covers it. |
+| S1 | logic bench with a DC reading | Readings with dc_read high at +0.25 FS and -0.5 FS at G = 1 (2560 of 4096 and 64 of 256) and at +0.5 FS and -0.25 FS at G = 8 (3073 of 4096 and 96 of 256), each within 1% FS of (1 + u) / 2 of the window and equal to the bench's own tally of dout: failures = 0. |
 | S2 | project row ota1_offset, 8 samples at every corner | worst sample 1.46 / 1.47 / 1.44 mV against 3 mV, on the extracted integ1 (two-core CI of commit 70c8798). With 8 samples this is not a 3-sigma bound. |
 | S3 | gain bench thresholds mirrored about differential zero for the reversed input | in the bench. gain_error as under R3. |
