@@ -109,7 +109,19 @@ The flow's DRC also reports 13 global density and 800 um coverage markers (Activ
 
 The planted logic fault (tests/faults/testctl_window_off_by_one.patch) makes the count run 257 or 4097 clocks, and the logic bench fails 15 checks with it. In the RTL the gate of short by test_en makes no difference, because dropping test_en resets short's register in the same instant, so no RTL bench can see the gate go missing. It matters in the gate netlist, where the reset takes time to reach the register.
 
-SPECTRUM_SECTION
+### Transistor spectrum
+
+`make spectrum` ran the transistor modulator at tt (integ1 extracted, the rest schematic) with a -3 dBFS sine at G = 1 (0.4247 V differential peak) at 7812.5 Hz, bin 5 of 4096, for 200 cycles and then the 4096-cycle record, which scripts/spectrum.py analysed (doc/spectrum_transistor.txt and doc/spectrum_transistor.png). The run took 7897 s, from 05:00 to 07:12 UTC on 2026-12-25, on one core held for it for most of the run. It started 16 s before commit 959ee43 was made, and it simulated that commit's cells and benches, so its record names the commit before with uncommitted changes. The transistors make no noise in a transient, so this is the loop's quantization and distortion alone.
+
+| Record | SNDR | SFDR |
+|---|---|---|
+| Transistors, 4096 cycles after 200 | 78.36 dB | 78.16 dB (third harmonic, 23.4 kHz) |
+| Model at tt, same tone and length, no noise | 75.58 dB | 75.53 dB |
+| Model at tt, same tone and length, with the .noise estimate | 80.10 dB | 80.36 dB |
+
+With a tone at bin 5 the window's lobe leaves only four bins of the band (20.3 to 25 kHz) for noise, and the third harmonic is the largest part of what is left, so these figures are coarse: the noiseless model and the transistors differ by 2.8 dB on the same spur, and the estimated noise in the model dithers that spur down. The model's rows use 65536-sample records. A longer transistor record would cost about 1.8 s a cycle, two hours for every 4000 cycles.
+
+![transistor spectrum](doc/spectrum_transistor.png)
 
 ### Layout of integ1
 
@@ -158,7 +170,7 @@ The first 64 cycles carry the supply ramp and the start. Over 192 cycles the ben
 
 The gain bench costs about a third of what it did before commit c3df20b: 35.7 s a run at tt against 101 s (design notes, gain bench). It runs 27 times in CI.
 
-`taskset -c 0,1 bash .ci/run` on a clean clone of commit 4cbc567, with an empty HOME and CI=true, took 5805 s (96.8 minutes) and exited 0, against CI's limit of 120 minutes. signoff ran two simulations at a time. The modulator's spec check took 5389 s of it and its three faults 380 s. During the run one other simulation (the transistor spectrum, held to another core) and a few short model runs shared the machine. Against the 83.7 minutes of commit 70c8798 it adds the model bench at three corners, the model half of mean512, the logic, reset and flow benches, and the two new faults. EIGHT_CORE
+`taskset -c 0,1 bash .ci/run` on a clean clone of commit 4cbc567, with an empty HOME and CI=true, took 5805 s (96.8 minutes) and exited 0, against CI's limit of 120 minutes. signoff ran two simulations at a time. The modulator's spec check took 5389 s of it and its three faults 380 s. During the run one other simulation (the transistor spectrum, held to another core) and a few short model runs shared the machine. Against the 83.7 minutes of commit 70c8798 it adds the model bench at three corners, the model half of mean512, the logic, reset and flow benches, and the two new faults. On all eight cores the same CI on a second clean clone (commit 604d2b6, which differs from 4cbc567 only in README.md, doc/ and signoff/pending) took 2028 s (33.8 minutes), exit 0, with the same verdicts and the same figures; for its first 11 minutes the transistor spectrum still ran on one of the cores. The eight-core run is under the 90 minutes asked of CI on this machine's cores. The two-core run, at 96.8 minutes, is under CI's 120-minute limit but above the 90 minutes of the two-core target, which commit 70c8798 met at 83.7 minutes before these benches were added.
 
 The controller idles at 5.33 uW (4.4 uA) in the power bench, with dout toggling at every cycle, against 2 uA in the supply-current budget of the plan, and the total stays 44 uW below the limit. Its deck runs with a 2 ns maximum step and KLU, with which it also runs through at ss_cold (design notes).
 

@@ -89,7 +89,9 @@ Output spectrum of the model at tt, G = 1, -3 dBFS, bin 83:
 
 ![model spectrum](spectrum_model.png)
 
-SPECTRUM_TRANSISTOR
+Output spectrum of the transistor modulator at tt (integ1 extracted), G = 1, -3 dBFS at 7812.5 Hz, 4096 cycles after 200, from `make spectrum`: SNDR 78.36 dB, SFDR 78.16 dB. The record is too short for a fine noise figure (four noise bins in band), and the transistors make no noise in a transient.
+
+![transistor spectrum](spectrum_transistor.png)
 
 Gain error of each code at the three corners, transistor gain bench with 8 mismatch samples, integ1 extracted:
 
@@ -105,4 +107,4 @@ The drawn integ1 (351.4 x 276.2 um):
 
 ## Production test and trim
 
-The production procedure (doc/test-procedure.md) derives OTA1's offset from a shorted count and each gain step from counts at plus and minus half of that code's full scale, all over 4096 clocks, where one count is 0.049% of full scale. The tuning code is the one whose R * C1 lies nearest 625 ns (T / 0.25). The model bench finds it from the first integrator's transfer at 10 kHz at each code, as a trim would: code 4 at tt, 2 at ss_cold and 6 at ff_hot.
+The production test procedure (the Production test procedure document beside this one) derives OTA1's offset from a shorted count and each gain step from counts at plus and minus half of that code's full scale, all over 4096 clocks, where one count is 0.049% of full scale. The tuning code is the one whose R * C1 lies nearest 625 ns (T / 0.25). The model bench finds it from the first integrator's transfer at 10 kHz at each code, as a trim would: code 4 at tt, 2 at ss_cold and 6 at ff_hot.
