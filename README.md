@@ -119,6 +119,8 @@ The planted logic fault (tests/faults/testctl_window_off_by_one.patch) makes the
 | Model at tt, same tone and length, no noise | 75.58 dB | 75.53 dB |
 | Model at tt, same tone and length, with the .noise estimate | 80.10 dB | 80.36 dB |
 
+The two model rows are one-off runs outside the benches, through benches/model.py's compile_model and run_model with the parameters that the model bench's run at tt wrote (model_parameters.json of `make`'s run), with the same 200 cycles skipped.
+
 With a tone at bin 5 the window's lobe leaves only four bins of the band (20.3 to 25 kHz) for noise, and the third harmonic is the largest part of what is left, so these figures are coarse: the noiseless model and the transistors differ by 2.8 dB on the same spur, and the estimated noise in the model dithers that spur down. The model's rows use 65536-sample records. A longer transistor record would cost about 1.8 s a cycle, two hours for every 4000 cycles.
 
 ![transistor spectrum](doc/spectrum_transistor.png)

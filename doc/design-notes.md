@@ -106,3 +106,4 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Model gap at the edge of a bit.** With the pins' input taken from the log at seven digits (0.1499378 V), the model's 512-bit mean at tt was 0.2539 against the transistors' 0.25, a gap of one bit (0.39%). With the six digits that the deck echoes (0.149938 V) it was 0.25, a gap of 0. A second-order loop's count over a fixed window moves by a bit for such small changes of input or start, so model_gap_pct reads 0 or 0.39% and the 1% limit holds either way.
 - **Density markers in the controller's flow.** The flow's own KLayout check reports 13 markers on the routed controller, all of them global density and 800 um coverage rules (Activ, GatPoly, Metal1 to Metal5 at 11 to 24% against 15 to 35%). Those rules are judged on the whole chip after fill, and the stock fill cannot reach them on a 138 um block, so the flow bench prints them as drc_density_markers and counts every other rule in violations.
 - **Icarus and $isunknown.** Icarus 13 returns 1 from `$isunknown` on a concatenation even when every bit is known, so the reset and logic benches test for unknowns with a reduction XOR.
+- **Transistor spectrum at the wrong amplitude.** The first spectrum deck drove 0.15 V a side, 0.3 V differential peak, which is -6 dBFS and not the -3 dBFS asked for, because half of full scale was taken for -3 dB. The run was stopped after 55 minutes and started again with 0.2123 V a side (0.4247 V, -3.0 dBFS, which the record reads back as -3.00 dBFS).
