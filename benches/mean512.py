@@ -43,10 +43,7 @@ def main():
         print(f"error_pct = {100 * abs(mean - expected):.4f}")
 
         # The transistors make no noise in a transient, so neither does the model here.
-        blocks = model.first_integrator(workdir)
-        blocks.update(model.second_integrator(workdir))
-        blocks.update(model.quantizer(workdir))
-        blocks.update(model.driver(workdir))
+        blocks = model.block_runs(workdir)
         blocks.update(noise_g1=0.0, noise_g8=0.0)
         image = model.compile_model(workdir, blocks)
         samples, _, _ = model.run_model(workdir, image, "model_window", WINDOW, SETTLE, 0, pins)

@@ -20,7 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import numpy as np  # noqa: E402
 
 import spectrum  # noqa: E402
-from spicerun import FIGURE, ROOT, SimulationError, compose, need, run  # noqa: E402
+from spicerun import ROOT, SimulationError, compose, need, read_figures, run  # noqa: E402
 
 PERIOD = 156.25e-9
 FS = 1 / PERIOD
@@ -191,6 +191,15 @@ def driver(workdir):
     return {"r_drive": (need(figures, "r_high_ohm", "dac") + need(figures, "r_low_ohm", "dac")) / 2}
 
 
+def block_runs(workdir):
+    """Every block run of the model at the corner, merged into one set of figures."""
+    blocks = first_integrator(workdir)
+    blocks.update(second_integrator(workdir))
+    blocks.update(quantizer(workdir))
+    blocks.update(driver(workdir))
+    return blocks
+
+
 # the model
 
 def parameters(blocks):
@@ -246,11 +255,7 @@ def run_model(workdir, image, name, cycles, skip, gain=0, dc=0.0, amplitude=0.0,
     (Path(workdir) / f"{name}.log").write_text(result.stdout)
     if result.returncode != 0 or "FATAL" in result.stdout.upper():
         raise SimulationError(f"{name}: vvp failed: {result.stdout.strip()[-300:]}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = read_figures(result.stdout)
     bits = np.loadtxt(record, dtype=int, ndmin=1)
     if bits.size != cycles or not np.all((bits == 0) | (bits == 1)):
         raise SimulationError(f"{name}: the record holds {bits.size} decisions, not {cycles} bits")
@@ -265,10 +270,7 @@ def amplitude_volts(dbfs, gain):
 def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        blocks = first_integrator(workdir)
-        blocks.update(second_integrator(workdir))
-        blocks.update(quantizer(workdir))
-        blocks.update(driver(workdir))
+        blocks = block_runs(workdir)
         image = compile_model(workdir, blocks)
         (workdir / "model_parameters.json").write_text(json.dumps(blocks, indent=1) + "\n")
         (workdir / "model_overrides.json").write_text(json.dumps(parameters(blocks), indent=1) + "\n")
@@ -303,8 +305,8 @@ def main():
             cpu.append(seconds)
             result = spectrum.analyse(samples, FS, 25e3, tone_bin=tone)
             results.append(result)
-            x1_peak = max(x1_peak, swings.get("x1_peak", math.inf))
-            x2_peak = max(x2_peak, swings.get("x2_peak", math.inf))
+            x1_peak = max(x1_peak, need(swings, "x1_peak", f"sine_bin{tone}"))
+            x2_peak = max(x2_peak, need(swings, "x2_peak", f"sine_bin{tone}"))
             print(f"sndr_db_bin{tone} = {result['sndr_db']:.2f}")
             print(f"sfdr_db_bin{tone} = {result['sfdr_db']:.2f}")
             print(f"tone_hz_bin{tone} = {frequency:.2f}")

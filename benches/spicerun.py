@@ -45,12 +45,17 @@ def run(deck_text, name, workdir):
     failures = [line for line in result.stdout.splitlines() if FAILURE.search(line) and "OSDI" not in line]
     if failures:
         raise SimulationError(f"{name}: {failures[0].strip()}; see {log}")
+    return read_figures(result.stdout), result.stdout
+
+
+def read_figures(output):
+    """Every 'name = number' line of a run's output."""
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         match = FIGURE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
-    return figures, result.stdout
+    return figures
 
 
 def need(figures, name, deck):
