@@ -168,11 +168,11 @@ The cost of a modulator cycle is measured on mean_g8 at tt with ngspice's `rusag
 | The same at trtol 56 (beside five other runs) | 2 ns | 25676 | 88152 | 123.0 s | 1.92 s |
 | The benches of commit 70c8798: trtol 56, no maximum step, 0.25 ns breakpoints where the latch regenerates, reference decoupling (beside CI's two runs) | none | 25444 | 86974 | 125.6 s | 1.96 s |
 
-The first 64 cycles carry the supply ramp and the start. Over 192 cycles the benches of commit 70c8798 took 248726 iterations and 340.2 s (for its first two minutes sharing a core with the 64-cycle run), so each cycle past the start costs 1264 iterations and about 1.7 s, against 2247 iterations a cycle at trtol 7 and the 1.4 s budget, which is still missed. signoff/pending keeps simulation_cost with that figure.
+The first 64 cycles carry the supply ramp and the start. Over 192 cycles the benches of commit 70c8798 took 248726 iterations and 340.2 s (for its first two minutes sharing a core with the 64-cycle run), so each cycle past the start costs 1264 iterations and about 1.7 s, against 2247 iterations a cycle at trtol 7 and the 1.4 s budget, which is still missed. No transistor cell or deck changed since, so the cost a cycle was not measured again. signoff/pending keeps simulation_cost with that figure.
 
 The gain bench costs about a third of what it did before commit c3df20b: 35.7 s a run at tt against 101 s (design notes, gain bench). It runs 27 times in CI.
 
-`taskset -c 0,1 bash .ci/run` on a clean clone of commit 4cbc567, with an empty HOME and CI=true, took 5805 s (96.8 minutes) and exited 0, against CI's limit of 120 minutes. signoff ran two simulations at a time. The modulator's spec check took 5389 s of it and its three faults 380 s. During the run one other simulation (the transistor spectrum, held to another core) and a few short model runs shared the machine. Against the 83.7 minutes of commit 70c8798 it adds the model bench at three corners, the model half of mean512, the logic, reset and flow benches, and the two new faults. On all eight cores the same CI on a second clean clone (commit 604d2b6, which differs from 4cbc567 only in README.md, doc/ and signoff/pending) took 2028 s (33.8 minutes), exit 0, with the same verdicts and the same figures; for its first 11 minutes the transistor spectrum still ran on one of the cores. A third clean clone, of commit 8d4a03e (README.md, doc/ and signoff/pending changed again), took 1601 s (26.7 minutes) on all eight cores with nothing else running, exit 0, again with the same verdicts and figures. The eight-core run is under the 90 minutes asked of CI on this machine's cores. The two-core run, at 96.8 minutes, is under CI's 120-minute limit but above the 90 minutes of the two-core target, which commit 70c8798 met at 83.7 minutes before these benches were added.
+`taskset -c 0,1 bash .ci/run` on a clean clone of commit 4cbc567, with an empty HOME and CI=true, took 5805 s (96.8 minutes) and exited 0, against CI's limit of 120 minutes. signoff ran two simulations at a time. The modulator's spec check took 5389 s of it and its three faults 380 s. During the run one other simulation (the transistor spectrum, held to another core) and a few short model runs shared the machine. Against the 83.7 minutes of commit 70c8798 it adds the model bench at three corners, the model half of mean512, the logic, reset and flow benches, and the two new faults. On all eight cores the same CI on a second clean clone (commit 604d2b6, which differs from 4cbc567 only in README.md, doc/ and signoff/pending) took 2028 s (33.8 minutes), exit 0, with the same verdicts and the same figures; for its first 11 minutes the transistor spectrum still ran on one of the cores. A third clean clone, of commit 8d4a03e (README.md, doc/ and signoff/pending changed again), took 1601 s (26.7 minutes) on all eight cores with nothing else running, exit 0, again with the same verdicts and figures. After a clean-up of the model and mean512 commands (commit a7775cf, with no change of figure), `.ci/run` on a fresh clone with shared/ beside it, an empty HOME and CI=true, on all eight cores, took 1626 s (27.1 minutes), exit 0, with both verdicts SIGNOFF PASS and the same figures. The two-core time was not measured again on it. The eight-core run is under the 90 minutes asked of CI on this machine's cores. The two-core run, at 96.8 minutes, is under CI's 120-minute limit but above the 90 minutes of the two-core target, which commit 70c8798 met at 83.7 minutes before these benches were added.
 
 The controller idles at 5.33 uW (4.4 uA) in the power bench, with dout toggling at every cycle, against 2 uA in the supply-current budget of the plan, and the total stays 44 uW below the limit. Its deck runs with a 2 ns maximum step and KLU, with which it also runs through at ss_cold (design notes).
 

@@ -30,6 +30,9 @@ Each finding of the design review is listed with what covers it now and its late
 | R24 | every modulator bench at its corners in CI, mean512 at the five crossings (sweeps/crossings.toml), the attempts in the design notes | Met by runs, cause not found. With one setting (reltol 1e-4, trtol 56, xtrtol 56 in testmode, no maximum step, the board's breakpoint trains with 0.25 ns where the latch regenerates, and the DAC cell's reference decoupling) every modulator deck of CI ran through at its corners in the two-core CI of commit 70c8798, and mean512 at the five crossings in the sweep of commit 70c8798 (SIGNOFF PASS, 1787 s): ss_hot_low 0.0054%, ff_hot_low 0.0043%, ff_cold 0.0046%, ss_cold_fastpass 0.0046%, ff_hot_slowpass 0.0055%. A run repeats to the picosecond, so each deck is one draw: without the 0.25 ns breakpoints mean_g8 stopped at tt, and with a 2 ns maximum step testmode stopped at ff_hot (design notes). The controller's power deck now runs through at ss_cold with a 2 ns cap and KLU. |
 | R25 | .ci/run pinned to two cores on a clean clone, rusage on mean_g8 at tt | Met. `taskset -c 0,1 bash .ci/run` on a clean clone of commit 70c8798 took 83.7 minutes (5023 s, exit 0), its first 43 minutes beside other simulations on the other six cores, the crossings sweep among them; on all eight cores it took 22.5 minutes (1349 s) with the same verdicts and figures. With the model, the controller's benches and two more faults, the two-core run of commit 4cbc567 took 96.8 minutes (5805 s, exit 0), under the 120-minute limit and over the 90 minutes asked of this fix. On all eight cores commit 604d2b6 took 33.8 minutes (2028 s, exit 0, the spectrum run sharing a core for 11 minutes) and commit 8d4a03e 26.7 minutes (1601 s, exit 0, nothing else running), with the same figures. The cost a cycle is still over its budget (R12). |
 | R26 | reading | signoff/ holds only the modulator and integ1 configurations, which CI runs; the crossings, overload and settle2 live in sweeps/crossings.toml with make targets. overload and settle2 are no longer listed in signoff/modulator.toml. |
+| R27 | the .noise of integ1 in the model bench, the model's sndr_g1 at every corner | Not met yet. The first integrator's .noise at G = 1 is 173 / 157 / 183 nV/rtHz at its input pins (tt / ss_cold / ff_hot, model bench in CI's run of commit 4cbc567), of which the resistors give 126 at tt, and OTA1 alone is still 57 nV/rtHz against 45. sndr_g1 holds with 1.05 to 1.73 dB of margin. OTA1 is not redesigned yet. |
+| R28 | stab1 at the three corners in CI and at the five crossings (sweeps/crossings.toml) | Not met yet. cm_pm_deg is 56.5 at ff_hot (CI of commit 4cbc567) and 55.8 at ff_hot_low (crossings sweep of commit 70c8798), against the 60 degree budget and above the 55 degree limit. |
+| R29 | a closed-loop row on the extracted integ1 | No run covers it yet. stab1's figures are schematic. |
 | S1 | logic bench with a DC reading | Readings with dc_read high at +0.25 FS and -0.5 FS at G = 1 (2560 of 4096 and 64 of 256) and at +0.5 FS and -0.25 FS at G = 8 (3073 of 4096 and 96 of 256), each within 1% FS of (1 + u) / 2 of the window and equal to the bench's own tally of dout: failures = 0. |
 | S2 | project row ota1_offset, 8 samples at every corner | worst sample 1.46 / 1.47 / 1.44 mV against 3 mV, on the extracted integ1 (two-core CI of commit 70c8798). With 8 samples this is not a 3-sigma bound. |
 | S3 | gain bench thresholds mirrored about differential zero for the reversed input | in the bench. gain_error as under R3. |
