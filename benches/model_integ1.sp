@@ -36,10 +36,10 @@ Vt2 t2 0 {vdd*floor(tcode/4)}
 * stage-2 sampling load, as in stab1
 XSNP x1p vdd sp 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSPP x1p 0 sp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCSP sp 0 cap_cmim w=8.1u l=8.1u
+XCSP sp 0 cap_cmim w=7.59u l=7.59u
 XSNN x1n vdd sn 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSPN x1n 0 sn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCSN sn 0 cap_cmim w=8.1u l=8.1u
+XCSN sn 0 cap_cmim w=7.59u l=7.59u
 
 Xdut inp inn dacp dacn x1p x1n g0 g1 g2 t0 t1 t2 ibn vdd 0 integ1
 

@@ -126,8 +126,8 @@ while pass < 2
   * q is high in even cycles, and ncyc is even, so cycle ncyc-2 steps down and ncyc-1 steps up
   let down = xb - xa
   let up = xc - xb
-  let down_ideal = (2/7)*xs1 - (1/7)*rs1
-  let up_ideal = (2/7)*xs2 + (1/7)*rs2
+  let down_ideal = (1/4)*xs1 - (1/7)*rs1
+  let up_ideal = (1/4)*xs2 + (1/7)*rs2
   if pass = 0
     set down0 = "$&down"
     set up0 = "$&up"

@@ -55,10 +55,10 @@ Izc 0 cmg dc 0 ac {icm}
 * stage-2 sampling load in its sampling phase
 XSNP x1p vdd sp 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; sampling switch, as in stage 2
 XSPP x1p 0 sp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCSP sp 0 cap_cmim w=8.1u l=8.1u  ; Cs2 = 100 fF
+XCSP sp 0 cap_cmim w=7.59u l=7.59u  ; Cs2 = 87.6 fF
 XSNN x1n vdd sn 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSPN x1n 0 sn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCSN sn 0 cap_cmim w=8.1u l=8.1u
+XCSN sn 0 cap_cmim w=7.59u l=7.59u
 * wire load, removed once drawn
 Cwxp x1p 0 10f
 * wire load, removed once drawn

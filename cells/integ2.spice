@@ -10,9 +10,9 @@ XS1NP x1p ph1d ap vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XS1PP x1p ph1db ap vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * bottom plate to ground in ph2, full gate drive
 XS2P ap ph2d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* two 50 fF units, 5.72 um square
-XCS2PA ap bp cap_cmim w=5.72u l=5.72u
-XCS2PB ap bp cap_cmim w=5.72u l=5.72u
+* two 43.8 fF units, 5.35 um square: Cd2 / Cs2 = 4/7 puts k = c / (a1 b) at 16/7
+XCS2PA ap bp cap_cmim w=5.35u l=5.35u
+XCS2PB ap bp cap_cmim w=5.35u l=5.35u
 
 * Cd2, VREFN when q is high, VREFP when q is low
 XCD2P cp bp cap_cmim w=5.72u l=5.72u
@@ -43,8 +43,8 @@ XCI2PG vgn x2p cap_cmim w=5.72u l=5.72u
 XS1NN x1n ph1d an vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XS1PN x1n ph1db an vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XS2N an ph2d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCS2NA an bn cap_cmim w=5.72u l=5.72u
-XCS2NB an bn cap_cmim w=5.72u l=5.72u
+XCS2NA an bn cap_cmim w=5.35u l=5.35u
+XCS2NB an bn cap_cmim w=5.35u l=5.35u
 
 * Cd2 on this side takes VREFP when q is high
 XCD2N cn bn cap_cmim w=5.72u l=5.72u

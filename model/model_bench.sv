@@ -9,7 +9,7 @@ module model_bench;
 
     localparam real Period = 156.25;
     localparam real Pi = 3.14159265358979;
-    localparam integer InputSteps = 8;
+    localparam integer InputSteps = 2;
 
     logic clk = 1'b0;
     real vin = 0.0;
@@ -44,7 +44,7 @@ module model_bench;
         end
     end
 
-    // input, held over an eighth of a period
+    // input, held over half a period
     initial begin
         if (!$value$plusargs("dc=%f", dc)) dc = 0.0;
         if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 0.0;

@@ -28,7 +28,7 @@ module modulator_model #(
     parameter real offset1 = 0.0,
 
     // second integrator and OTA2
-    parameter real b = 2.0 / 7.0,
+    parameter real b = 1.0 / 4.0,
     parameter real c = 1.0 / 7.0,
     parameter real a0_2 = 1000.0,
     parameter real gbw2_hz = 15.0e6,
