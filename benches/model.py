@@ -20,7 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import numpy as np  # noqa: E402
 
 import spectrum  # noqa: E402
-from spicerun import ROOT, SimulationError, compose, need, read_figures, run  # noqa: E402
+from spicerun import ROOT, SimulationError, compose, need, read_figures, run, write_log  # noqa: E402
 
 PERIOD = 156.25e-9
 FS = 1 / PERIOD
@@ -36,6 +36,15 @@ SINE_DBFS = -3.0
 FLOOR_BIN = 47
 FLOOR_DBFS = -60.0
 SEED = 7
+# The row's seeds, and a separate one for the tester's trim capture
+SEEDS = (1, 2, 3, 4)
+TRIM_SEED = 5
+TRIM_BIN = 83
+# Codes whose mean SNDR lies this close to the best mean count as best
+NEAR_BEST_DB = 0.5
+# The resistors' share of the G = 1 density, solved from both densities, against 16 k T R
+RESISTOR_SHARE_TOLERANCE = 0.10
+BOLTZMANN = 1.380649e-23
 
 
 def header_parts():
@@ -59,16 +68,10 @@ def integrator_runs(workdir, tune):
     return figures
 
 
-def trim_code(figures, g_in):
-    """The tuning code whose R * C1 lies nearest T / a1, as production trim picks it from the same runs."""
+def code_taus(figures):
+    """R * C1 at each tuning code, from the G = 1 transfer at 10 kHz that model_integ1 prints for every code."""
     omega = 2 * math.pi * 10e3
-    target = PERIOD / A1
-    taus = {}
-    for tune in range(8):
-        c1 = g_in / (omega * need(figures, f"trim_h10k_{tune}", "model_integ1"))
-        taus[tune] = c1 / g_in
-    code = min(taus, key=lambda tune: abs(taus[tune] - target))
-    return code, taus
+    return {tune: 1 / (omega * need(figures, f"trim_h10k_{tune}", "model_integ1")) for tune in range(8)}
 
 
 def bandwidth(h_low, h_high, g_in, g_total, c1, frequency=1e6):
@@ -106,13 +109,26 @@ def noise_density(workdir, name):
     return math.sqrt(power / (frequency[-1] - frequency[0]))
 
 
-def first_integrator(workdir):
-    figures = integrator_runs(workdir, 4)
+def resistor_share(noise_g1, noise_g8, gain1, gain8, g_dac, celsius):
+    """The resistors' share of the G = 1 input density (V^2/Hz), solved from the G = 1 and G = 8 densities.
+
+    Referred to the input, the resistors give 8 k T R (G + 1) / G^2 with R = 1 / g_dac, and OTA1's own voltage
+    noise e^2 (1 + 1 / G)^2. Two densities fix both. Returns the share and 16 k T R, its expected value.
+    """
+    kt8r = 8 * BOLTZMANN * (celsius + 273.15) / g_dac
+    resistor1, resistor8 = (gain1 + 1) / gain1**2, (gain8 + 1) / gain8**2
+    ota1, ota8 = (1 + 1 / gain1) ** 2, (1 + 1 / gain8) ** 2
+    determinant = resistor1 * ota8 - resistor8 * ota1
+    if not determinant:
+        raise SimulationError("model_integ1: the two gains give no separate resistor and OTA shares")
+    scale = (noise_g1**2 * ota8 - noise_g8**2 * ota1) / determinant
+    return resistor1 * scale, kt8r * resistor1
+
+
+def first_integrator(workdir, code=4):
+    figures = integrator_runs(workdir, code)
     g_in = need(figures, "g_in_dc", "model_integ1")
-    code, taus = trim_code(figures, g_in)
-    if code != 4:
-        figures = integrator_runs(workdir, code)
-        g_in = need(figures, "g_in_dc", "model_integ1")
+    taus = code_taus(figures)
 
     ratios = [code_index + 1 + need(figures, f"ratio_ppm_{code_index}", "model_integ1") * 1e-6 for code_index in range(8)]
     g_dac = g_in / ratios[0]
@@ -120,17 +136,17 @@ def first_integrator(workdir):
     h_high = (need(figures, "h1meg_re", "model_integ1"), need(figures, "h1meg_im", "model_integ1"))
     a0, gbw = bandwidth(need(figures, "h1_hz", "model_integ1"), h_high, g_in, g_in + g_dac, c1)
 
-    # OTA1 balances its own offset: the summing node sits at minus the offset, less x1 / a0
-    offset = -(need(figures, "summing_v", "model_integ1") + need(figures, "x1_v", "model_integ1") / a0)
+    # OTA1 balances its own offset: node + offset1 = -amp / a0 = x1 / a0
+    offset = -(need(figures, "summing_v", "model_integ1") - need(figures, "x1_v", "model_integ1") / a0)
 
     noise_g1 = noise_density(workdir, "noise_g1")
     noise_g8 = noise_density(workdir, "noise_g8")
-    # The rppd resistors alone give 16 k T R at G = 1. A figure below that means they made no noise.
-    resistor_floor = math.sqrt(16 * 1.380649e-23 * (corner_temperature() + 273.15) / g_dac)
-    if noise_g1 < 0.95 * resistor_floor:
+    share, expected = resistor_share(noise_g1, noise_g8, ratios[0], ratios[7], g_dac, corner_temperature())
+    if abs(share / expected - 1) > RESISTOR_SHARE_TOLERANCE:
         raise SimulationError(
-            f"model_integ1: {noise_g1 * 1e9:.1f} nV/rtHz at G = 1 is below the resistors' own "
-            f"{resistor_floor * 1e9:.1f} nV/rtHz, so the resistors made no noise"
+            f"model_integ1: the resistors' share of the G = 1 density is {math.sqrt(share) * 1e9:.1f} nV/rtHz "
+            f"against {math.sqrt(expected) * 1e9:.1f} nV/rtHz from 16 k T R, more than "
+            f"{100 * RESISTOR_SHARE_TOLERANCE:.0f}% apart in power"
         )
     return {
         "rc_code": code,
@@ -144,6 +160,8 @@ def first_integrator(workdir):
         "offset1": offset,
         "noise_g1": noise_g1,
         "noise_g8": noise_g8,
+        "resistor_noise_g1": math.sqrt(share),
+        "resistor_noise_expected": math.sqrt(expected),
     }
 
 
@@ -191,9 +209,9 @@ def driver(workdir):
     return {"r_drive": (need(figures, "r_high_ohm", "dac") + need(figures, "r_low_ohm", "dac")) / 2}
 
 
-def block_runs(workdir):
-    """Every block run of the model at the corner, merged into one set of figures."""
-    blocks = first_integrator(workdir)
+def block_runs(workdir, code=4):
+    """Every block run of the model at the corner and tuning code, merged into one set of figures."""
+    blocks = first_integrator(workdir, code)
     blocks.update(second_integrator(workdir))
     blocks.update(quantizer(workdir))
     blocks.update(driver(workdir))
@@ -236,25 +254,29 @@ def compile_model(workdir, blocks, name="model", seed=SEED):
         str(ROOT / "model" / "modulator.sv"),
         str(ROOT / "model" / "model_bench.sv"),
     ]
-    result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     if result.returncode != 0:
-        raise SimulationError(f"iverilog: {result.stdout.strip()}")
+        raise SimulationError(f"iverilog: {(result.stdout + result.stderr).strip()}")
     return image
 
 
-def run_model(workdir, image, name, cycles, skip, gain=0, dc=0.0, amplitude=0.0, frequency=0.0):
-    """One record; returns its samples as -1/+1, the swings it printed and its CPU seconds."""
+def run_model(workdir, image, name, cycles, skip, gain=0, dc=0.0, amplitude=0.0, frequency=0.0, states=None):
+    """One record; returns its samples as -1/+1, the swings it printed and its CPU seconds.
+
+    With states, a path, the bench also writes the integrators' states at each recorded decision there.
+    """
     record = Path(workdir) / f"{name}.txt"
+    extra = [f"+states={states}"] if states else []
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(
         ["vvp", "-n", str(image), f"+cycles={cycles}", f"+skip={skip}", f"+gain={gain}", f"+dc={dc:.9e}",
-         f"+amplitude={amplitude:.9e}", f"+frequency={frequency:.9e}", f"+record={record}"],
-        cwd=workdir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+         f"+amplitude={amplitude:.9e}", f"+frequency={frequency:.9e}", f"+record={record}"] + extra,
+        cwd=workdir, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
     )
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (Path(workdir) / f"{name}.log").write_text(result.stdout)
-    if result.returncode != 0 or "FATAL" in result.stdout.upper():
-        raise SimulationError(f"{name}: vvp failed: {result.stdout.strip()[-300:]}")
+    write_log(Path(workdir) / f"{name}.log", result)
+    if result.returncode != 0 or "FATAL" in (result.stdout + result.stderr).upper():
+        raise SimulationError(f"{name}: vvp failed: {(result.stdout + result.stderr).strip()[-300:]}")
     figures = read_figures(result.stdout)
     bits = np.loadtxt(record, dtype=int, ndmin=1)
     if bits.size != cycles or not np.all((bits == 0) | (bits == 1)):
@@ -267,67 +289,133 @@ def amplitude_volts(dbfs, gain):
     return VREF / gain * 10 ** (dbfs / 20)
 
 
+def coded(blocks, code):
+    """The blocks with C1 set to that of another tuning code, from the code's measured R * C1."""
+    return dict(blocks, c1=blocks["taus"][code] * blocks["g_in"][0], rc_code=code)
+
+
+def sine_record(workdir, image, name, tone):
+    samples, swings, seconds = run_model(
+        workdir, image, name, SAMPLES, SKIP, 0, 0.0, amplitude_volts(SINE_DBFS, 1), tone * FS / SAMPLES
+    )
+    result = spectrum.analyse(samples, FS, 25e3, tone_bin=tone)
+    result.update(x1_peak=need(swings, "x1_peak", name), x2_peak=need(swings, "x2_peak", name), cpu=seconds)
+    return result
+
+
+def trim_pick(captures):
+    """The production trim: the middle code of the three adjacent codes whose capture SNDRs sum highest."""
+    if sorted(captures) != list(range(8)):
+        raise SimulationError(f"trim: captures at codes {sorted(captures)}, not 0 to 7")
+    windows = {code: captures[code - 1] + captures[code] + captures[code + 1] for code in range(1, 7)}
+    return max(windows, key=lambda code: (windows[code], -code))
+
+
+def trim_distance(pick, means, near_db=NEAR_BEST_DB):
+    """Codes from the pick to the nearest code whose mean SNDR lies within near_db of the best mean."""
+    if pick not in means:
+        raise SimulationError(f"trim: pick {pick} has no mean SNDR")
+    best = max(means.values())
+    good = [code for code, value in means.items() if value >= best - near_db]
+    return min(abs(pick - code) for code in good), max(means, key=lambda code: (means[code], -code))
+
+
+def trim(workdir, blocks):
+    """The tester's capture at every code, and the row's seeds at every code to judge the pick."""
+    tone = TRIM_BIN
+    captures, means = {}, {}
+    for code in range(8):
+        parameters_at_code = coded(blocks, code)
+        image = compile_model(workdir, parameters_at_code, f"trim_c{code}_s{TRIM_SEED}", TRIM_SEED)
+        captures[code] = sine_record(workdir, image, f"trim_c{code}_s{TRIM_SEED}", tone)["sndr_db"]
+        runs = []
+        for seed in SEEDS:
+            image = compile_model(workdir, parameters_at_code, f"trim_c{code}_s{seed}", seed)
+            runs.append(sine_record(workdir, image, f"trim_c{code}_s{seed}", tone)["sndr_db"])
+        means[code] = float(np.mean(runs))
+    pick = trim_pick(captures)
+    distance, best = trim_distance(pick, means)
+    return pick, best, distance, captures, means
+
+
+def print_blocks(blocks):
+    for code in range(8):
+        error = 100 * (blocks["ratios"][code] / (code + 1) - 1)
+        print(f"path_ratio_error_pct_g{code + 1} = {error:.5f}")
+    print(f"ota1_dc_gain_db = {20 * math.log10(blocks['a0_1']):.2f}")
+    print(f"ota1_gbw_mhz = {blocks['gbw1_hz'] / 1e6:.3f}")
+    print(f"ota1_offset_mv = {blocks['offset1'] * 1e3:.4f}")
+    print(f"ota2_dc_gain_db = {20 * math.log10(blocks['a0_2']):.2f}")
+    print(f"ota2_gbw_mhz = {blocks['gbw2_hz'] / 1e6:.3f}")
+    print(f"ota2_beta = {blocks['beta2']:.4f}")
+    print(f"quant_offset_mv = {blocks['offset_q'] * 1e3:.4f}")
+    print(f"dac_delay_ns = {blocks['dac_ns']:.3f}")
+    print(f"driver_ohm = {blocks['r_drive']:.1f}")
+    print(f"noise_g1_nv = {blocks['noise_g1'] * 1e9:.2f}")
+    print(f"noise_g8_nv = {blocks['noise_g8'] * 1e9:.2f}")
+    print(f"resistor_noise_g1_nv = {blocks['resistor_noise_g1'] * 1e9:.2f}")
+    print(f"resistor_noise_expected_nv = {blocks['resistor_noise_expected'] * 1e9:.2f}")
+
+
 def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         blocks = block_runs(workdir)
-        image = compile_model(workdir, blocks)
+
+        # production trim of R * C1, as the tester does it
+        pick, best, distance, captures, means = trim(workdir, blocks)
+        for code in range(8):
+            print(f"trim_tau_ns_code{code} = {blocks['taus'][code] * 1e9:.2f}")
+            print(f"trim_sndr_db_code{code} = {captures[code]:.2f}")
+            print(f"trim_mean_sndr_db_code{code} = {means[code]:.2f}")
+        print(f"trim_code = {pick}")
+        print(f"trim_best_code = {best}")
+        print(f"trim_off_codes = {distance}")
+
+        # the rows at the picked code, with the first integrator as it runs there
+        if pick != blocks["rc_code"]:
+            blocks.update(first_integrator(workdir, pick))
         (workdir / "model_parameters.json").write_text(json.dumps(blocks, indent=1) + "\n")
         (workdir / "model_overrides.json").write_text(json.dumps(parameters(blocks), indent=1) + "\n")
-
-        # block figures
         print(f"rc_code = {blocks['rc_code']}")
         print(f"rc_tau_ns = {blocks['taus'][blocks['rc_code']] * 1e9:.2f}")
-        for code in range(8):
-            error = 100 * (blocks["ratios"][code] / (code + 1) - 1)
-            print(f"path_ratio_error_pct_g{code + 1} = {error:.5f}")
-        print(f"ota1_dc_gain_db = {20 * math.log10(blocks['a0_1']):.2f}")
-        print(f"ota1_gbw_mhz = {blocks['gbw1_hz'] / 1e6:.3f}")
-        print(f"ota1_offset_mv = {blocks['offset1'] * 1e3:.4f}")
-        print(f"ota2_dc_gain_db = {20 * math.log10(blocks['a0_2']):.2f}")
-        print(f"ota2_gbw_mhz = {blocks['gbw2_hz'] / 1e6:.3f}")
-        print(f"ota2_beta = {blocks['beta2']:.4f}")
-        print(f"quant_offset_mv = {blocks['offset_q'] * 1e3:.4f}")
-        print(f"dac_delay_ns = {blocks['dac_ns']:.3f}")
-        print(f"driver_ohm = {blocks['r_drive']:.1f}")
-        print(f"noise_g1_nv = {blocks['noise_g1'] * 1e9:.2f}")
-        print(f"noise_g8_nv = {blocks['noise_g8'] * 1e9:.2f}")
+        print_blocks(blocks)
 
-        # SNDR at G = 1, the worst of the tones
-        results = []
-        x1_peak = x2_peak = 0.0
-        cpu = []
-        for tone in TONE_BINS:
-            frequency = tone * FS / SAMPLES
-            samples, swings, seconds = run_model(
-                workdir, image, f"sine_bin{tone}", SAMPLES, SKIP, 0, 0.0, amplitude_volts(SINE_DBFS, 1), frequency
+        # SNDR and SFDR at G = 1: the worst over seeds and tones
+        results, floors, cpu = [], [], []
+        for seed in SEEDS:
+            image = compile_model(workdir, blocks, f"model_s{seed}", seed)
+            for tone in TONE_BINS:
+                name = f"sine_s{seed}_bin{tone}"
+                result = sine_record(workdir, image, name, tone)
+                result.update(seed=seed, record=name)
+                results.append(result)
+                cpu.append(result["cpu"])
+                print(f"sndr_db_seed{seed}_bin{tone} = {result['sndr_db']:.2f}")
+                print(f"sfdr_db_seed{seed}_bin{tone} = {result['sfdr_db']:.2f}")
+
+            # dynamic range: G = 1 full scale against the G = 8 floor referred to the input
+            name = f"floor_g8_s{seed}"
+            samples, _, seconds = run_model(
+                workdir, image, name, SAMPLES, SKIP, 7, 0.0, amplitude_volts(FLOOR_DBFS, 8), FLOOR_BIN * FS / SAMPLES
             )
             cpu.append(seconds)
-            result = spectrum.analyse(samples, FS, 25e3, tone_bin=tone)
-            results.append(result)
-            x1_peak = max(x1_peak, need(swings, "x1_peak", f"sine_bin{tone}"))
-            x2_peak = max(x2_peak, need(swings, "x2_peak", f"sine_bin{tone}"))
-            print(f"sndr_db_bin{tone} = {result['sndr_db']:.2f}")
-            print(f"sfdr_db_bin{tone} = {result['sfdr_db']:.2f}")
-            print(f"tone_hz_bin{tone} = {frequency:.2f}")
+            floor = spectrum.noise_floor(samples, FS, 25e3, tone_bin=FLOOR_BIN)
+            floors.append(10 * math.log10(0.5 / (floor / blocks["ratios"][7] ** 2)))
+            print(f"floor_g8_dbfs_seed{seed} = {10 * math.log10(floor / 0.5):.2f}")
+            print(f"dr_db_seed{seed} = {floors[-1]:.2f}")
+
         worst = spectrum.worst(results)
-        shutil.copy(workdir / f"sine_bin{worst['tone_bin']}.txt", workdir / "worst_tone.txt")
+        shutil.copy(workdir / f"{worst['record']}.txt", workdir / "worst_tone.txt")
+        for tone in TONE_BINS:
+            print(f"tone_hz_bin{tone} = {tone * FS / SAMPLES:.2f}")
         print(f"worst_tone_bin = {worst['tone_bin']}")
+        print(f"worst_seed = {worst['seed']}")
         print(f"sndr_db = {worst['sndr_db']:.2f}")
         print(f"sfdr_db = {spectrum.worst(results, 'sfdr_db')['sfdr_db']:.2f}")
-
-        # dynamic range: G = 1 full scale against the G = 8 floor referred to the input
-        samples, _, seconds = run_model(
-            workdir, image, "floor_g8", SAMPLES, SKIP, 7, 0.0, amplitude_volts(FLOOR_DBFS, 8), FLOOR_BIN * FS / SAMPLES
-        )
-        cpu.append(seconds)
-        floor = spectrum.noise_floor(samples, FS, 25e3, tone_bin=FLOOR_BIN)
-        gain8 = blocks["ratios"][7]
-        dr = 10 * math.log10(0.5 / (floor / gain8**2))
-        print(f"floor_g8_dbfs = {10 * math.log10(floor / 0.5):.2f}")
-        print(f"dr_db = {dr:.2f}")
-        print(f"x1_peak = {x1_peak:.4f}")
-        print(f"x2_peak = {x2_peak:.4f}")
+        print(f"dr_db = {min(floors):.2f}")
+        print(f"x1_peak = {max(result['x1_peak'] for result in results):.4f}")
+        print(f"x2_peak = {max(result['x2_peak'] for result in results):.4f}")
         print(f"model_cpu_s = {max(cpu):.2f}")
     except (SimulationError, ValueError, OSError) as problem:
         sys.exit(f"model: {problem}")

@@ -37,15 +37,31 @@ def run(deck_text, name, workdir):
     deck.write_text(deck_text)
     log = workdir / f"{name}.log"
     result = subprocess.run(
-        ["ngspice", "-b", str(deck)], cwd=workdir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True
+        ["ngspice", "-b", str(deck)], cwd=workdir, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True
     )
-    log.write_text(result.stdout)
+    write_log(log, result)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}; see {log}")
-    failures = [line for line in result.stdout.splitlines() if FAILURE.search(line) and "OSDI" not in line]
-    if failures:
-        raise SimulationError(f"{name}: {failures[0].strip()}; see {log}")
+    check_output(result, name, log)
     return read_figures(result.stdout), result.stdout
+
+
+def write_log(path, result):
+    """Both streams of a run, stdout first, each under its own heading."""
+    Path(path).write_text(f"== stdout\n{result.stdout}\n== stderr\n{result.stderr}\n")
+
+
+def check_output(result, name, log):
+    """Raise on a failure line in either stream.
+
+    ngspice writes notes such as 'Starting dynamic gmin stepping' on stderr, where they can land in the middle
+    of a figure printed on stdout when both go to one pipe, so the two are kept apart and figures come from
+    stdout alone.
+    """
+    for stream in (result.stdout, result.stderr):
+        failures = [line for line in (stream or "").splitlines() if FAILURE.search(line) and "OSDI" not in line]
+        if failures:
+            raise SimulationError(f"{name}: {failures[0].strip()}; see {log}")
 
 
 def read_figures(output):

@@ -21,31 +21,97 @@ OMEGA = 2 * math.pi * 10e3
 
 
 def trim_figures(taus):
-    """model_integ1's trim lines for the given R * C1 at each code, with R = 1 / G_IN."""
-    return {f"trim_h10k_{code}": G_IN / (OMEGA * tau * G_IN) for code, tau in enumerate(taus)}
+    """model_integ1's trim lines for the given R * C1 at each code."""
+    return {f"trim_h10k_{code}": 1 / (OMEGA * tau) for code, tau in enumerate(taus)}
 
 
-# trim search
+# R * C1 of each code
 
-def test_trim_picks_the_code_nearest_625_ns():
+def test_code_taus_reads_every_code():
     taus = [500e-9, 540e-9, 580e-9, 615e-9, 660e-9, 700e-9, 740e-9, 780e-9]
-    code, found = model.trim_code(trim_figures(taus), G_IN)
-    assert code == 3
-    assert found[4] == pytest.approx(660e-9, rel=1e-9)
+    found = model.code_taus(trim_figures(taus))
+    assert [found[code] for code in range(8)] == pytest.approx(taus, rel=1e-9)
 
 
-def test_trim_picks_the_nearest_in_both_orders():
-    rising = [400e-9, 450e-9, 500e-9, 560e-9, 630e-9, 700e-9, 770e-9, 840e-9]
-    falling = list(reversed(rising))
-    assert model.trim_code(trim_figures(rising), G_IN)[0] == 4
-    assert model.trim_code(trim_figures(falling), G_IN)[0] == 3
-
-
-def test_trim_fails_without_a_code():
+def test_code_taus_fails_without_a_code():
     figures = trim_figures([625e-9] * 8)
     del figures["trim_h10k_5"]
     with pytest.raises(spicerun.SimulationError):
-        model.trim_code(figures, G_IN)
+        model.code_taus(figures)
+
+
+# production trim: the middle of the best three adjacent codes
+
+CAPTURES = {0: 70.0, 1: 72.0, 2: 78.0, 3: 76.0, 4: 77.0, 5: 77.2, 6: 77.1, 7: 76.0}
+
+
+def test_trim_pick_passes_over_single_lucky_codes():
+    # code 2 alone is best, but the window 4, 5, 6 sums highest (231.3 against 231.0 for 2, 3, 4)
+    assert model.trim_pick(CAPTURES) == 5
+
+
+def test_trim_pick_never_picks_an_end_code():
+    rising = {code: 70.0 + code for code in range(8)}
+    assert model.trim_pick(rising) == 6
+    assert model.trim_pick({7 - code: value for code, value in rising.items()}) == 1
+
+
+def test_trim_pick_in_both_orders():
+    mirrored = {7 - code: value for code, value in CAPTURES.items()}
+    assert model.trim_pick(mirrored) == 2
+
+
+def test_trim_pick_fails_without_a_code():
+    with pytest.raises(spicerun.SimulationError):
+        model.trim_pick({code: value for code, value in CAPTURES.items() if code != 3})
+
+
+@pytest.mark.parametrize("pick, distance", [(5, 0), (4, 0), (3, 1), (2, 2), (0, 4)])
+def test_trim_distance_to_the_codes_near_the_best(pick, distance):
+    # best mean 77.4 at code 5; codes 4 to 6 lie within 0.5 dB of it
+    means = {0: 70.0, 1: 73.0, 2: 75.0, 3: 76.8, 4: 77.0, 5: 77.4, 6: 77.3, 7: 76.5}
+    assert model.trim_distance(pick, means) == (distance, 5)
+    mirrored = {7 - code: value for code, value in means.items()}
+    assert model.trim_distance(7 - pick, mirrored) == (distance, 2)
+
+
+def test_trim_distance_fails_for_a_pick_without_a_mean():
+    with pytest.raises(spicerun.SimulationError):
+        model.trim_distance(8, {code: 77.0 for code in range(8)})
+
+
+# resistor noise solved from the G = 1 and G = 8 densities
+
+def densities(resistor_share_g1, ota, gain1=1.0, gain8=8.0):
+    """Input densities (V/rtHz) of resistors giving resistor_share_g1 (V^2/Hz) at G = 1, and OTA1 noise ota."""
+    scale = resistor_share_g1 / ((gain1 + 1) / gain1**2)
+    n1 = math.sqrt(scale * (gain1 + 1) / gain1**2 + ota**2 * (1 + 1 / gain1) ** 2)
+    n8 = math.sqrt(scale * (gain8 + 1) / gain8**2 + ota**2 * (1 + 1 / gain8) ** 2)
+    return n1, n8
+
+
+def test_resistor_share_of_240_kohm_at_27_c():
+    g_dac = 1 / 240e3
+    expected = 16 * model.BOLTZMANN * 300.15 * 240e3
+    assert math.sqrt(expected) == pytest.approx(126.1e-9, rel=1e-3)
+    n1, n8 = densities(expected, 57e-9)
+    share, found = model.resistor_share(n1, n8, 1.0, 8.0, g_dac, 27.0)
+    assert found == pytest.approx(expected, rel=1e-9)
+    assert share == pytest.approx(expected, rel=1e-6)
+
+
+def test_resistor_share_tells_resistors_from_the_ota():
+    # the same G = 1 density, once from resistors and a quiet OTA, once from silent resistors and a loud OTA
+    g_dac = 1 / 240e3
+    expected = 16 * model.BOLTZMANN * 300.15 * 240e3
+    n1, _ = densities(expected, 20e-9)
+    loud = math.sqrt((n1**2) / 4)
+    _, n8_silent = densities(0.0, loud)
+    share, _ = model.resistor_share(n1, n8_silent, 1.0, 8.0, g_dac, 27.0)
+    assert share == pytest.approx(0.0, abs=expected * 1e-6)
+    n1_half, n8_half = densities(expected / 2, 57e-9)
+    share, _ = model.resistor_share(n1_half, n8_half, 1.0, 8.0, g_dac, 27.0)
+    assert share / expected == pytest.approx(0.5, rel=1e-6)
 
 
 # OTA1 bandwidth from the 1 MHz phase
@@ -136,7 +202,9 @@ def test_threshold_fails_on_a_second_flip_or_a_short_run():
 # ngspice log reading
 
 FAKE_NGSPICE = """#!/bin/sh
-printf '%b\\n' "$FAKE_OUT"
+printf '%b' "$FAKE_OUT"
+printf '%b' "$FAKE_ERR" >&2
+printf '%b\\n' "$FAKE_TAIL"
 exit "${FAKE_RC:-0}"
 """
 
@@ -153,7 +221,7 @@ def fake_ngspice(tmp_path, monkeypatch):
 
 
 def test_run_reads_figures_and_keeps_error_pct(fake_ngspice, monkeypatch):
-    monkeypatch.setenv("FAKE_OUT", "error_pct = 0.0051\ndac_edge            =  2.03e-06\nplain text")
+    monkeypatch.setenv("FAKE_OUT", "error_pct = 0.0051\ndac_edge            =  2.03e-06\nplain text\n")
     figures, _ = spicerun.run("title\n.end\n", "deck", fake_ngspice)
     assert figures == {"error_pct": 0.0051, "dac_edge": 2.03e-06}
 
@@ -161,13 +229,40 @@ def test_run_reads_figures_and_keeps_error_pct(fake_ngspice, monkeypatch):
 @pytest.mark.parametrize("line", ["Error: RHS invalid", "meas tran x failed!",
                                   "doAnalyses: TRAN:  Timestep too small", "tran simulation(s) aborted"])
 def test_run_fails_on_a_simulator_error(fake_ngspice, monkeypatch, line):
-    monkeypatch.setenv("FAKE_OUT", f"x = 1\n{line}")
+    monkeypatch.setenv("FAKE_OUT", f"x = 1\n{line}\n")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.run("title\n.end\n", "deck", fake_ngspice)
+
+
+# ngspice writes its notes on stderr, which a shared pipe would splice into a figure on stdout
+
+def test_run_reads_a_figure_that_stderr_interrupts(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("FAKE_OUT", "trim_h10k_3 = 1.1e-01\ntrim_h10k_4 = ")
+    monkeypatch.setenv("FAKE_ERR", "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    monkeypatch.setenv("FAKE_TAIL", "1.5e-01")
+    figures, _ = spicerun.run("title\n.end\n", "deck", fake_ngspice)
+    assert figures == {"trim_h10k_3": 0.11, "trim_h10k_4": 0.15}
+    log = (fake_ngspice / "deck.log").read_text()
+    assert "trim_h10k_4 = 1.5e-01" in log
+    assert "Starting dynamic gmin stepping" in log
+
+
+def test_run_takes_no_figure_from_stderr(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("FAKE_OUT", "x = 1\n")
+    monkeypatch.setenv("FAKE_ERR", "y = 2\n")
+    figures, _ = spicerun.run("title\n.end\n", "deck", fake_ngspice)
+    assert figures == {"x": 1.0}
+
+
+def test_run_fails_on_an_error_written_to_stderr(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("FAKE_OUT", "x = 1\n")
+    monkeypatch.setenv("FAKE_ERR", "doAnalyses: TRAN:  Timestep too small\n")
     with pytest.raises(spicerun.SimulationError):
         spicerun.run("title\n.end\n", "deck", fake_ngspice)
 
 
 def test_run_fails_on_an_exit_code(fake_ngspice, monkeypatch):
-    monkeypatch.setenv("FAKE_OUT", "x = 1")
+    monkeypatch.setenv("FAKE_OUT", "x = 1\n")
     monkeypatch.setenv("FAKE_RC", "1")
     with pytest.raises(spicerun.SimulationError):
         spicerun.run("title\n.end\n", "deck", fake_ngspice)
