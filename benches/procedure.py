@@ -67,6 +67,15 @@ def model_gain(parameters, code):
     return ratio, ratio / (1.0 + loading)
 
 
+def step_ratios(gains):
+    """Each code's gain over that of code 0 (G = 1), in which the reference cancels."""
+    if 0 not in gains:
+        raise ProcedureError("no gain at code 0 to refer the steps to")
+    if gains[0] == 0:
+        raise ProcedureError("the gain at code 0 is zero")
+    return {code: value / gains[0] for code, value in gains.items()}
+
+
 def worst(gaps):
     """The code whose gap is largest in magnitude, and that gap."""
     if not gaps:
@@ -99,9 +108,15 @@ def parse(lines):
     return parameters, readings
 
 
-def derive(parameters, readings):
-    """Per code: counts, the model's gains, the derived gain and offsets, and the gap to the model (%)."""
-    vref = parameters["vref"]
+def derive(parameters, readings, vref=None):
+    """Per code: counts, the model's gains, the derived gain, step ratio and offsets, and their gaps to the model (%).
+
+    vref is the tester's reading of VREFP - VREFN, the model's own reference when not given.
+    """
+    if vref is None:
+        vref = parameters["vref"]
+    if not vref > 0:
+        raise ProcedureError(f"a reference of {vref} V")
     rows = []
     for code in CODES:
         short, plus, minus = (readings[(code, kind)] for kind in KINDS)
@@ -120,26 +135,40 @@ def derive(parameters, readings):
             "offset1_lsb": vref * 2.0 / window / (measured + 1.0),
             "gain_lsb_pct": 100.0 * 2.0 / window / (plus[1] - minus[1]),
         })
+
+    # steps against code 0, from the readings and from the model alike
+    steps = step_ratios({row["code"]: row["gain"] for row in rows})
+    model_steps = step_ratios({row["code"]: row["dc_gain"] for row in rows})
+    for row in rows:
+        row["step"] = steps[row["code"]]
+        row["model_step"] = model_steps[row["code"]]
+        row["step_gap_pct"] = 100.0 * (row["step"] / row["model_step"] - 1.0)
     return rows
 
 
-def report(parameters, rows):
+def report(parameters, rows, vref):
     print("| Code | Short | +0.5 FS | -0.5 FS | Path ratio | Model DC gain | Derived gain | Gap (%) "
-          "| OTA1 offset (mV) | Input offset (mV) |")
-    print("|---|---|---|---|---|---|---|---|---|---|")
+          "| Model step | Derived step | Step gap (%) | OTA1 offset (mV) | Input offset (mV) |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
     for row in rows:
         cells = [str(row["code"]), *(str(count) for count in row["counts"]), f"{row['ratio']:.5f}",
                  f"{row['dc_gain']:.5f}", f"{row['gain']:.5f}", f"{row['gap_pct']:+.3f}",
+                 f"{row['model_step']:.5f}", f"{row['step']:.5f}", f"{row['step_gap_pct']:+.3f}",
                  f"{row['offset1'] * 1e3:.3f}", f"{row['input_offset'] * 1e3:.3f}"]
         print(f"| {' | '.join(cells)} |")
     code, gap = worst({row["code"]: row["gap_pct"] for row in rows})
+    step_code, step_gap = worst({row["code"]: row["step_gap_pct"] for row in rows if row["code"] != 0})
     chosen = rows[OFFSET_CODE]
+    print(f"vref_model_v = {parameters['vref']:.6f}")
+    print(f"vref_reading_v = {vref:.6f}")
     print(f"offset1_model_mv = {parameters['offset1'] * 1e3:.4f}")
     print(f"offset1_derived_mv = {chosen['offset1'] * 1e3:.4f}")
     print(f"offset1_lsb_mv = {chosen['offset1_lsb'] * 1e3:.4f}")
     print(f"gain_gap_worst_code = {code}")
     print(f"gain_gap_worst_pct = {gap:+.4f}")
     print(f"gain_lsb_pct = {rows[code]['gain_lsb_pct']:.4f}")
+    print(f"step_gap_worst_code = {step_code}")
+    print(f"step_gap_worst_pct = {step_gap:+.4f}")
 
 
 def model_defines(values):
@@ -150,6 +179,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", type=Path,
                         help="JSON of model parameters to run with, in place of the worked example's")
+    parser.add_argument("--vref-reading", type=float, metavar="VOLTS",
+                        help="the tester's reading of VREFP - VREFN, the model's own reference by default")
     arguments = parser.parse_args()
     values = EXAMPLE
     if arguments.params:
@@ -165,10 +196,11 @@ def main():
     lines = simulate(SOURCES, "procedure", run_folder("procedure"), [model_defines(values)])
     try:
         parameters, readings = parse(lines)
-        rows = derive(parameters, readings)
+        vref = parameters["vref"] if arguments.vref_reading is None else arguments.vref_reading
+        rows = derive(parameters, readings, vref)
     except ProcedureError as error:
         sys.exit(f"procedure: {error}")
-    report(parameters, rows)
+    report(parameters, rows, vref)
 
 
 if __name__ == "__main__":

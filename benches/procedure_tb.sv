@@ -111,7 +111,8 @@ module procedure_tb;
         #(DriveDelay);
         rst_n = 1'b1;
 
-        // shorted, then half of the nominal full scale each way, at every code
+        // shorted with both pins at the common mode (0 V differential), then half of the nominal full scale
+        // each way, at every code
         for (int code = 0; code < 8; code++) begin
             reading(code, "short", 0.0);
             reading(code, "plus", TestInput * model.vref / (code + 1));

@@ -7,6 +7,7 @@ import math
 import re
 import sys
 import textwrap
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -20,12 +21,23 @@ FS = 6.4e6
 BAND = 25e3
 SAMPLES = 65536
 SKIP = 256
-SEED = 7
 SWEEP_GAINS = (1, 8)
 SWEEP_DBFS = tuple(range(-100, 1, 10)) + (-6, -3)
 SNDR_LIMIT_DB = 76.0
 SNDR_LIMIT_DBFS = -3.0
 GAIN_LIMIT_PCT = 1.0
+
+# R * C1 sweep at G = 1, -3 dBFS: the loop's k = c / (a1 * b) with c = 1/7, b = 1/4 and a1 = T / (R * C1)
+RC_TAUS_NS = (420, 460, 500, 540, 580, 620, 660, 700, 760, 820, 880, 940, 1000)
+RC_SEEDS = (1, 2, 3, 4)
+RC_TONE_BINS = (31, 83, 157, 233)
+RC_DBFS = -3.0
+RC_JOBS = 3
+K_PER_NS = 4.0 / (7.0 * 156.25)
+RC_COLUMNS = ["corner", "tau_ns", "k", "seed", "bin", "sndr_db", "sfdr_db", "x1_peak", "x2_peak"]
+CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNER_COLORS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ff_hot": "tab:red"}
+TRIM_CODES = range(8)
 POWER_LIMIT_UW = 120.0
 VDD = 1.2
 
@@ -42,6 +54,7 @@ CONTROLLER_BUDGET_UA = 2
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})$")
 GAIN_CODE = re.compile(rf"^code (\d+): gain ({NUMBER}), error ({NUMBER}) %, offset ({NUMBER}) V$")
+HEADER = re.compile(r"^#\s*(\w+)\s*=\s*(.+)$")
 
 
 class InputError(ValueError):
@@ -128,16 +141,9 @@ def need(figures, name, path):
     return value
 
 
-def read_model_run(run):
-    """Corner, folder, parameters and printed figures of a model run."""
+def read_model_parameters(run):
+    """Corner, folder, parameters and netlist source of a model run."""
     corner, folder = corner_folder(run, "model")
-    log = folder / "command.log"
-    figures = read_figures(log)
-    for name in ("worst_tone_bin", "sndr_db", "sfdr_db", "dr_db"):
-        need(figures, name, log)
-    tone = figures["worst_tone_bin"]
-    if tone != int(tone) or tone < 1:
-        raise InputError(f"{log}: worst_tone_bin = {tone} is no bin")
     parameters_path = folder / "model_parameters.json"
     try:
         parameters = json.loads(parameters_path.read_text())
@@ -148,14 +154,28 @@ def read_model_run(run):
     for key in ("g_in", "g_dac", "c1", "noise_g1", "noise_g8"):
         if key not in parameters:
             raise InputError(f"{parameters_path}: no {key}")
-    return {
-        "corner": corner,
-        "folder": folder,
-        "figures": figures,
-        "parameters": parameters,
-        "tone_bin": int(tone),
-        "source": netlist_source(run),
-    }
+    return {"corner": corner, "folder": folder, "parameters": parameters, "source": netlist_source(run)}
+
+
+def read_model_run(run):
+    """A model run's parameters and printed figures, with the seed, tone and record of its worst SNDR."""
+    model_run = read_model_parameters(run)
+    log = model_run["folder"] / "command.log"
+    figures = read_figures(log)
+    for name in ("worst_tone_bin", "worst_seed", "sndr_db", "sfdr_db", "dr_db"):
+        need(figures, name, log)
+    tone, seed = figures["worst_tone_bin"], figures["worst_seed"]
+    if tone != int(tone) or tone < 1:
+        raise InputError(f"{log}: worst_tone_bin = {tone} is no bin")
+    if seed != int(seed) or seed < 1:
+        raise InputError(f"{log}: worst_seed = {seed} is no seed")
+    model_run.update(
+        figures=figures,
+        tone_bin=int(tone),
+        seed=int(seed),
+        record=model_run["folder"] / f"sine_s{int(seed)}_bin{int(tone)}.txt",
+    )
+    return model_run
 
 
 def read_gain_log(path):
@@ -313,6 +333,157 @@ def dynamic_range(curves):
     return ranges
 
 
+# R * C1 sweep table
+
+def code_taus_ns(parameters, where):
+    """R * C1 of the eight tuning codes, in ns, from the taus of a model run's parameters."""
+    taus = parameters.get("taus")
+    if not isinstance(taus, dict):
+        raise InputError(f"{where}: no taus")
+    values = []
+    for code in TRIM_CODES:
+        value = taus.get(str(code), taus.get(code))
+        if not isinstance(value, (int, float)) or not 0 < value < 1e-5:
+            raise InputError(f"{where}: no R * C1 for code {code}")
+        values.append(value * 1e9)
+    if values != sorted(values):
+        raise InputError(f"{where}: R * C1 does not rise with the code")
+    return values
+
+
+def at_tau(parameters, tau_ns):
+    """The run's parameters with C1 set for R * C1 = tau at the G = 1 input conductance."""
+    changed = dict(parameters)
+    changed["c1"] = tau_ns * 1e-9 * parameters["g_in"][0]
+    return changed
+
+
+def write_rc_table(path, rows, header):
+    lines = [f"# R * C1 sweep of the model at G = 1, {RC_DBFS:g} dBFS, written by {GENERATOR} rc-sweep"]
+    lines += [f"# {key} = {value}" for key, value in header.items()]
+    lines.append(",".join(RC_COLUMNS))
+    for row in rows:
+        lines.append(f"{row['corner']},{row['tau_ns']:g},{row['k']:.4f},{row['seed']},{row['bin']},"
+                     f"{row['sndr_db']:.3f},{row['sfdr_db']:.3f},{row['x1_peak']:.5f},{row['x2_peak']:.5f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_rc_table(path):
+    """Header and rows of an R * C1 sweep table. Every corner must hold the same full grid of taus, seeds and bins."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"no R * C1 sweep table {path}")
+    header, rows, columns, seen = {}, [], None, set()
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if not text:
+            continue
+        if text.startswith("#"):
+            match = HEADER.match(text)
+            if match:
+                header[match.group(1)] = match.group(2).strip()
+            continue
+        if columns is None:
+            columns = text.split(",")
+            if columns != RC_COLUMNS:
+                raise InputError(f"{path}:{number}: columns {text!r}, not {','.join(RC_COLUMNS)}")
+            continue
+        fields = text.split(",")
+        try:
+            if len(fields) != len(RC_COLUMNS):
+                raise ValueError
+            row = {"corner": fields[0], "tau_ns": float(fields[1]), "k": float(fields[2]), "seed": int(fields[3]),
+                   "bin": int(fields[4]), "sndr_db": float(fields[5]), "sfdr_db": float(fields[6]),
+                   "x1_peak": float(fields[7]), "x2_peak": float(fields[8])}
+        except ValueError:
+            raise InputError(f"{path}:{number}: not a row: {text!r}") from None
+        if not all(math.isfinite(row[key]) for key in RC_COLUMNS[1:] if isinstance(row[key], float)):
+            raise InputError(f"{path}:{number}: not a row: {text!r}")
+        if abs(row["k"] - K_PER_NS * row["tau_ns"]) > 1e-3:
+            raise InputError(f"{path}:{number}: k = {row['k']} does not belong to {row['tau_ns']:g} ns")
+        key = (row["corner"], row["tau_ns"], row["seed"], row["bin"])
+        if key in seen:
+            raise InputError(f"{path}:{number}: {key} twice")
+        seen.add(key)
+        rows.append(row)
+    if columns is None or not rows:
+        raise InputError(f"{path}: no rows")
+    corners = sorted({row["corner"] for row in rows},
+                     key=lambda name: (CORNERS.index(name) if name in CORNERS else len(CORNERS), name))
+    grid = None
+    for corner in corners:
+        for key in (f"run_{corner}", f"source_{corner}", f"code_taus_ns_{corner}"):
+            if key not in header:
+                raise InputError(f"{path}: no '# {key} = ...' line")
+        mine = {(row["tau_ns"], row["seed"], row["bin"]) for row in rows if row["corner"] == corner}
+        taus = {tau for tau, _, _ in mine}
+        seeds = {seed for _, seed, _ in mine}
+        bins = {tone for _, _, tone in mine}
+        if len(mine) != len(taus) * len(seeds) * len(bins) or len(taus) < 3:
+            raise InputError(f"{path}: {corner} holds {len(mine)} points, not a full grid of taus, seeds and bins")
+        if grid is not None and (taus, seeds, bins) != grid:
+            raise InputError(f"{path}: {corner} was swept over another grid than {corners[0]}")
+        grid = (taus, seeds, bins)
+        try:
+            codes = [float(value) for value in header[f"code_taus_ns_{corner}"].split()]
+        except ValueError:
+            raise InputError(f"{path}: code_taus_ns_{corner} is not a list of numbers") from None
+        if len(codes) != len(TRIM_CODES):
+            raise InputError(f"{path}: code_taus_ns_{corner} holds {len(codes)} values, not 8")
+    return header, corners, rows
+
+
+def worst_over_seeds_and_tones(rows, corner):
+    """Per tau of one corner: (tau_ns, k, worst SNDR, its seed, its bin, largest x1 and x2 peaks), ascending in tau."""
+    by_tau = {}
+    for row in rows:
+        if row["corner"] == corner:
+            by_tau.setdefault(row["tau_ns"], []).append(row)
+    if not by_tau:
+        raise InputError(f"no rows at {corner}")
+    points = []
+    for tau in sorted(by_tau):
+        worst = min(by_tau[tau], key=lambda row: row["sndr_db"])
+        points.append((tau, worst["k"], worst["sndr_db"], worst["seed"], worst["bin"],
+                       max(row["x1_peak"] for row in by_tau[tau]), max(row["x2_peak"] for row in by_tau[tau])))
+    return points
+
+
+def below_limit(points, limit=SNDR_LIMIT_DB):
+    """The taus whose worst SNDR misses the limit, ascending."""
+    return sorted(tau for tau, _, sndr, *_ in points if sndr < limit)
+
+
+# model bench's trim
+
+def read_trim(path):
+    """The trim figures that the model bench printed: taus, capture and mean SNDR at each code, and the pick."""
+    figures = read_figures(path)
+    trim = {"tau_ns": [], "capture_db": [], "mean_db": []}
+    for code in TRIM_CODES:
+        trim["tau_ns"].append(need(figures, f"trim_tau_ns_code{code}", path))
+        trim["capture_db"].append(need(figures, f"trim_sndr_db_code{code}", path))
+        trim["mean_db"].append(need(figures, f"trim_mean_sndr_db_code{code}", path))
+    for name in ("trim_code", "trim_best_code"):
+        value = need(figures, name, path)
+        if value != int(value) or int(value) not in TRIM_CODES:
+            raise InputError(f"{path}: {name} = {value} is no tuning code")
+        trim[name] = int(value)
+    trim["sndr_db"] = need(figures, "sndr_db", path)
+    if trim["tau_ns"] != sorted(trim["tau_ns"]):
+        raise InputError(f"{path}: R * C1 does not rise with the code")
+    extra = sorted(name for name in figures if re.match(r"^trim_\w+_code(\d+)$", name)
+                   and int(re.search(r"(\d+)$", name).group(1)) not in TRIM_CODES)
+    if extra:
+        raise InputError(f"{path}: figures for codes outside 0 to 7: {', '.join(extra)}")
+    return trim
+
+
+def read_trim_run(run):
+    corner, folder = corner_folder(run, "model")
+    return {"corner": corner, "trim": read_trim(folder / "command.log"), "source": netlist_source(run)}
+
+
 # plots
 
 def figure_axes():
@@ -343,7 +514,7 @@ def finish(pyplot, figure, path, caption):
     shrink(path)
 
 
-def plot_sndr(path, header, curves):
+def plot_sndr(path, header, curves, bench_dr_db):
     pyplot, figure, axes = figure_axes()
     ranges = dynamic_range(curves)
     for gain, color in zip(SWEEP_GAINS, ("tab:blue", "tab:orange")):
@@ -359,17 +530,99 @@ def plot_sndr(path, header, curves):
     axes.set_ylabel("SNDR (dB)")
     axes.set_title(
         f"Model SNDR at {header['corner']}, tone bin {header['tone_bin']} of {header['samples']}, 25 kHz band\n"
-        f"Dynamic range from 0 dB SNDR at G = 8 to full scale at G = 1: {ranges['g1_fs_over_g8']:.1f} dB",
+        f"DR here {ranges['g1_fs_over_g8']:.1f} dB: G = 1 full scale over the input at which the G = 8 curve "
+        f"crosses 0 dB SNDR (interpolated)",
         fontsize=10,
     )
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="upper left", fontsize=8)
     caption = (
         f"Model with the {header['corner']} parameters of {header['run']} ({header['source']}), seed {header['seed']}. "
+        f"The model bench's dr_db of that run, {bench_dr_db:.2f} dB (the lowest of its seeds), is G = 1 full scale "
+        f"over the in-band noise floor at G = 8 under a -60 dBFS tone, referred to the input by code 7's path ratio "
+        f"squared. "
         f"Noise from .noise densities (estimate). {GENERATOR}"
     )
     finish(pyplot, figure, path, caption)
     return ranges
+
+
+def plot_rc(path, header, corners, rows):
+    pyplot, figure, axes = figure_axes()
+    summaries, outside = {}, []
+    for corner in corners:
+        points = worst_over_seeds_and_tones(rows, corner)
+        summaries[corner] = points
+        taus = [point[0] for point in points]
+        worst = [point[2] for point in points]
+        color = CORNER_COLORS.get(corner, "0.3")
+        axes.plot(taus, worst, "o-", color=color, markersize=3, linewidth=1.2, label=corner)
+
+        # tuning codes on the line, those outside the sweep named in the caption instead
+        codes = [float(value) for value in header[f"code_taus_ns_{corner}"].split()]
+        inside = [code for code, tau in enumerate(codes) if taus[0] <= tau <= taus[-1]]
+        outside += [f"{corner} code {code} ({tau:.0f} ns)" for code, tau in enumerate(codes) if code not in inside]
+        if inside:
+            marks = [codes[code] for code in inside]
+            levels = np.interp(marks, taus, worst)
+            axes.plot(marks, levels, "|", color=color, markersize=12, markeredgewidth=1.5)
+            for index in (0, -1):
+                axes.annotate(str(inside[index]), (marks[index], levels[index]), textcoords="offset points",
+                              xytext=(-3, 8), fontsize=7, color=color)
+    axes.axhline(SNDR_LIMIT_DB, color="tab:red", linestyle="--", linewidth=1)
+    axes.text(min(row["tau_ns"] for row in rows), SNDR_LIMIT_DB, f" limit {SNDR_LIMIT_DB:g} dB", color="tab:red",
+              ha="left", va="bottom", fontsize=8)
+    axes.set_xlabel("R * C1 (ns)")
+    axes.set_ylabel("SNDR, worst of seeds and tones (dB)")
+    scale = axes.secondary_xaxis("top", functions=(lambda tau: K_PER_NS * tau, lambda k: k / K_PER_NS))
+    scale.set_xlabel("k = c / (a1 * b) = (16/7) * R * C1 / 625 ns", fontsize=8)
+    seeds = sorted({row["seed"] for row in rows})
+    bins = sorted({row["bin"] for row in rows})
+    axes.set_title(
+        f"Model SNDR at G = 1, {RC_DBFS:g} dBFS, against R * C1 at each corner's parameters\n"
+        f"worst of seeds {', '.join(map(str, seeds))} and tone bins {', '.join(map(str, bins))}; "
+        f"ticks mark the tuning codes",
+        fontsize=10,
+    )
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc="lower right", fontsize=8)
+    runs = "; ".join(f"{corner}: {header[f'run_{corner}']} ({header[f'source_{corner}']})" for corner in corners)
+    beyond = f" Below or above the sweep: {', '.join(outside)}." if outside else ""
+    made = f" Sweep at commit {header['commit']}." if "commit" in header else ""
+    caption = (f"Model with each corner's parameters, C1 set for each R * C1. Runs {runs}.{beyond}{made} "
+               f"Noise from .noise densities (estimate). {GENERATOR}")
+    finish(pyplot, figure, path, caption)
+    return summaries
+
+
+def plot_codes(path, trims):
+    pyplot, figure, axes = figure_axes()
+    codes = np.array(list(TRIM_CODES))
+    for index, (run, trim_run) in enumerate(trims):
+        corner, trim = trim_run["corner"], trim_run["trim"]
+        color = CORNER_COLORS.get(corner, f"C{index}")
+        pick = trim["trim_code"]
+        axes.plot(codes, trim["capture_db"], "o-", color=color, markersize=4, linewidth=1.2,
+                  label=f"{corner}: capture; pick code {pick} ({trim['tau_ns'][pick]:.0f} ns), "
+                        f"sndr_g1 {trim['sndr_db']:.2f} dB there")
+        axes.plot(codes, trim["mean_db"], "s--", color=color, markersize=3, linewidth=0.8,
+                  label=f"{corner}: mean over the bench's seeds, best at code {trim['trim_best_code']}")
+        axes.plot([pick], [trim["capture_db"][pick]], "*", color=color, markersize=16, markeredgecolor="black")
+    axes.axhline(SNDR_LIMIT_DB, color="tab:red", linestyle="--", linewidth=1)
+    axes.text(7.3, SNDR_LIMIT_DB, f"limit {SNDR_LIMIT_DB:g} dB", color="tab:red", ha="right", va="bottom", fontsize=8)
+    axes.set_xticks(codes)
+    axes.set_xlim(-0.3, 7.3)
+    axes.set_xlabel("Tuning code t2 t1 t0 (C1 rises with the code)")
+    axes.set_ylabel("SNDR at G = 1, -3 dBFS, bin 83 (dB)")
+    axes.set_title("Production trim on the model: SNDR against tuning code at each corner\n"
+                   "stars mark the pick (middle of the best three adjacent captures); sndr_g1 is the worst of the "
+                   "bench's seeds and tones",
+                   fontsize=10)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc="lower center", fontsize=7)
+    runs = "; ".join(f"{trim_run['corner']}: {run_name(run)} ({trim_run['source']})" for run, trim_run in trims)
+    caption = f"Model bench runs {runs}. Noise from .noise densities (estimate). {GENERATOR}"
+    finish(pyplot, figure, path, caption)
 
 
 def check_model_record(record, model_run, run):
@@ -410,7 +663,7 @@ def plot_model_spectrum(path, record, model_run, run):
     axes.set_ylabel("dBFS in the NBW")
     axes.set_title(
         f"Model output at {model_run['corner']}, G = 1, {result['signal_dbfs']:.2f} dBFS at {result['tone_hz']:.1f} Hz "
-        f"(bin {model_run['tone_bin']}, the worst tone)\n"
+        f"(bin {model_run['tone_bin']}, seed {model_run['seed']}, the worst of the bench's tones and seeds)\n"
         f"SNDR {result['sndr_db']:.2f} dB, SFDR {result['sfdr_db']:.2f} dB in 25 kHz",
         fontsize=10,
     )
@@ -520,7 +773,8 @@ def sweep(arguments):
     work.mkdir(parents=True, exist_ok=True)
     tone = model_run["tone_bin"]
     frequency = tone * FS / SAMPLES
-    image = bench.compile_model(work, model_run["parameters"], "sweep", SEED)
+    seed = model_run["seed"]
+    image = bench.compile_model(work, model_run["parameters"], "sweep", seed)
     rows = []
     for gain in SWEEP_GAINS:
         for dbfs in sorted(SWEEP_DBFS):
@@ -531,8 +785,8 @@ def sweep(arguments):
             rows.append((gain, dbfs, result["sndr_db"]))
             print(f"G = {gain}, {dbfs:4d} dBFS: SNDR {result['sndr_db']:7.2f} dB", flush=True)
 
-    # The recorded run used the same seed, tone and skip, so its -3 dBFS point must come back.
-    logged = model_run["figures"].get(f"sndr_db_bin{tone}")
+    # The recorded run's worst record used the same seed, tone and skip, so its -3 dBFS point must come back.
+    logged = model_run["figures"].get(f"sndr_db_seed{seed}_bin{tone}")
     again = dict(((gain, dbfs), sndr) for gain, dbfs, sndr in rows)[(1, -3)]
     if logged is None or abs(again - logged) > 0.01:
         raise InputError(f"the sweep gives {again:.2f} dB at G = 1, -3 dBFS, the recorded run {logged}")
@@ -540,12 +794,119 @@ def sweep(arguments):
         "run": run_name(arguments.model_run),
         "corner": model_run["corner"],
         "tone_bin": tone,
-        "seed": SEED,
+        "seed": seed,
         "samples": SAMPLES,
         "source": model_run["source"],
     }
     write_sweep(arguments.table, rows, header)
     print(f"wrote {arguments.table}")
+
+
+def sweep_point(bench, work, parameters, corner, tau, seed):
+    """The model at one corner, R * C1 and seed, over every tone; one row a tone."""
+    name = f"{corner}_tau{tau:g}_seed{seed}"
+    image = bench.compile_model(work, at_tau(parameters, tau), name, seed)
+    rows = []
+    for tone in RC_TONE_BINS:
+        record = f"{name}_bin{tone}"
+        samples, swings, _ = bench.run_model(work, image, record, SAMPLES, SKIP, 0, 0.0,
+                                             bench.amplitude_volts(RC_DBFS, 1), tone * FS / SAMPLES)
+        result = spectrum.analyse(samples, FS, BAND, tone_bin=tone)
+        for swing in ("x1_peak", "x2_peak"):
+            if swing not in swings or not math.isfinite(swings[swing]):
+                raise InputError(f"{record}: the model printed no {swing}")
+        rows.append({"corner": corner, "tau_ns": tau, "k": K_PER_NS * tau, "seed": seed, "bin": tone,
+                     "sndr_db": result["sndr_db"], "sfdr_db": result["sfdr_db"],
+                     "x1_peak": swings["x1_peak"], "x2_peak": swings["x2_peak"]})
+        (work / f"{record}.txt").unlink()
+    return rows
+
+
+def commit():
+    """The checkout's commit, and whether the model or its bench differ from it."""
+    import subprocess
+
+    root = Path(__file__).resolve().parents[1]
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+        changed = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "model", "benches/model.py"], cwd=root)
+    except OSError:
+        return "unknown"
+    if head.returncode != 0:
+        return "unknown"
+    return head.stdout.strip() + (" with uncommitted changes to the model" if changed.returncode != 0 else "")
+
+
+def rc_sweep(arguments):
+    """Run the model over the R * C1 grid at each model run's corner and write the table."""
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import model as bench  # noqa: E402
+
+    if not 1 <= arguments.jobs <= RC_JOBS:
+        raise InputError(f"--jobs {arguments.jobs}: from 1 to {RC_JOBS}")
+    runs = [(run, read_model_parameters(run)) for run in arguments.model_run]
+    if len({model_run["corner"] for _, model_run in runs}) != len(runs):
+        raise InputError("two model runs at one corner")
+    header, tasks = {}, []
+    for run, model_run in runs:
+        corner = model_run["corner"]
+        where = model_run["folder"] / "model_parameters.json"
+        header[f"run_{corner}"] = run_name(run)
+        header[f"source_{corner}"] = model_run["source"]
+        taus = code_taus_ns(model_run["parameters"], where)
+        header[f"code_taus_ns_{corner}"] = " ".join(f"{tau:.2f}" for tau in taus)
+        work = Path(arguments.work).resolve() / corner
+        work.mkdir(parents=True, exist_ok=True)
+        tasks += [(bench, work, model_run["parameters"], corner, tau, seed) for tau in RC_TAUS_NS for seed in RC_SEEDS]
+
+    rows = []
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        for found in pool.map(lambda task: sweep_point(*task), tasks):
+            rows += found
+            worst = min(found, key=lambda row: row["sndr_db"])
+            print(f"{worst['corner']} {worst['tau_ns']:g} ns seed {worst['seed']}: worst {worst['sndr_db']:.2f} dB "
+                  f"at bin {worst['bin']}", flush=True)
+    header["commit"] = commit()
+    write_rc_table(arguments.table, rows, header)
+    print(f"wrote {arguments.table}")
+
+
+def rc_plot(arguments):
+    out = Path(arguments.out)
+    if not out.is_dir():
+        raise InputError(f"no folder {out}")
+    header, corners, rows = read_rc_table(arguments.table)
+    summaries = plot_rc(out / "sndr_vs_rc.png", header, corners, rows)
+    for corner, points in summaries.items():
+        for tau, k, sndr, seed, tone, x1, x2 in points:
+            print(f"{corner} {tau:6g} ns k {k:.3f}: worst {sndr:6.2f} dB (seed {seed}, bin {tone}), "
+                  f"x1 {x1:.4f} V, x2 {x2:.4f} V")
+        missed = below_limit(points)
+        print(f"{corner}: below {SNDR_LIMIT_DB:g} dB at " + (", ".join(f"{tau:g}" for tau in missed) + " ns"
+                                                             if missed else "no R * C1 of the sweep"))
+
+
+def code_plot(arguments):
+    out = Path(arguments.out)
+    if not out.is_dir():
+        raise InputError(f"no folder {out}")
+    trims = [(run, read_trim_run(run)) for run in arguments.model_run]
+    if len({trim_run["corner"] for _, trim_run in trims}) != len(trims):
+        raise InputError("two model runs at one corner")
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import model as bench  # noqa: E402
+
+    for run, trim_run in trims:
+        trim = trim_run["trim"]
+        expected = bench.trim_pick(dict(enumerate(trim["capture_db"])))
+        if trim["trim_code"] != expected:
+            raise InputError(f"{run}: the pick, code {trim['trim_code']}, is not the trim's pick from the printed "
+                             f"captures, code {expected}")
+    plot_codes(out / "sndr_vs_code.png", trims)
+    for run, trim_run in trims:
+        trim = trim_run["trim"]
+        print(f"trim at {trim_run['corner']}: code {trim['trim_code']} ({trim['tau_ns'][trim['trim_code']]:.1f} ns), "
+              f"best mean code {trim['trim_best_code']}, sndr_db {trim['sndr_db']:.2f}")
 
 
 def plots(arguments):
@@ -558,7 +919,7 @@ def plots(arguments):
     model_run = read_model_run(arguments.model_run)
     if header["run"] != run_name(arguments.model_run):
         raise InputError(f"{arguments.sweep} is a sweep of {header['run']}, not of {arguments.model_run}")
-    record = spectrum.read_record(model_run["folder"] / f"sine_bin{model_run['tone_bin']}.txt")
+    record = spectrum.read_record(model_run["record"])
     result = check_model_record(record, model_run, arguments.model_run)
     gains = [(run, read_gain_run(run)) for run in arguments.gain_run]
     if len({gain["corner"] for _, gain in gains}) != len(gains):
@@ -566,7 +927,7 @@ def plots(arguments):
     power = read_power_run(arguments.power_run)
     transistor = read_transistor_run(arguments.transistor_run) if arguments.transistor_run else None
 
-    ranges = plot_sndr(out / "sndr_vs_amplitude.png", header, curves)
+    ranges = plot_sndr(out / "sndr_vs_amplitude.png", header, curves, model_run["figures"]["dr_db"])
     for gain in SWEEP_GAINS:
         best = peak(curves[gain])
         at_limit = dict(curves[gain])[SNDR_LIMIT_DBFS]
@@ -574,6 +935,7 @@ def plots(arguments):
         print(f"sndr_g{gain}_peak_db = {best[1]:.2f} at {best[0]:g} dBFS")
         print(f"dr_g{gain}_db = {ranges[gain]:.2f}")
     print(f"dr_g1_fs_over_g8_db = {ranges['g1_fs_over_g8']:.2f}")
+    print(f"dr_bench_floor_db = {model_run['figures']['dr_db']:.2f}")
 
     plot_model_spectrum(out / "spectrum_model.png", record, model_run, arguments.model_run)
     print(f"spectrum_model_sndr_db = {result['sndr_db']:.2f}")
@@ -610,12 +972,24 @@ def main(argv=None):
     plots_parser.add_argument("--transistor-run", help="signoff --out folder of a transistor spectrum run")
     plots_parser.add_argument("--out", required=True, help="folder for the PNGs")
 
+    rc_parser = commands.add_parser("rc-sweep", help="run the model over R * C1 at each corner and write its table")
+    rc_parser.add_argument("--model-run", required=True, action="append", help="one per corner")
+    rc_parser.add_argument("--work", required=True, help="folder for the sweep's records")
+    rc_parser.add_argument("--table", required=True, help="the table to write")
+    rc_parser.add_argument("--jobs", type=int, default=RC_JOBS, help=f"model runs at a time, at most {RC_JOBS}")
+
+    rc_plot_parser = commands.add_parser("rc-plot", help="write sndr_vs_rc.png from the R * C1 sweep table")
+    rc_plot_parser.add_argument("--table", required=True)
+    rc_plot_parser.add_argument("--out", required=True)
+
+    code_parser = commands.add_parser("code-plot", help="write sndr_vs_code.png from the model bench's trim")
+    code_parser.add_argument("--model-run", required=True, action="append", help="one per corner")
+    code_parser.add_argument("--out", required=True)
+
     arguments = parser.parse_args(argv)
     try:
-        if arguments.command == "sweep":
-            sweep(arguments)
-        else:
-            plots(arguments)
+        commands = {"sweep": sweep, "plots": plots, "rc-sweep": rc_sweep, "rc-plot": rc_plot, "code-plot": code_plot}
+        commands[arguments.command](arguments)
     except (ValueError, OSError, RuntimeError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

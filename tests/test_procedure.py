@@ -97,6 +97,70 @@ def replaced(old, new):
     return [new if line == old else line for line in READINGS]
 
 
+def test_steps_against_code_0():
+    steps = procedure.step_ratios({0: 1.002, 1: 2.004, 7: 7.98})
+    assert steps == pytest.approx({0: 1.0, 1: 2.0, 7: 7.98 / 1.002})
+
+
+@pytest.mark.parametrize("gains", [{1: 2.0, 7: 8.0}, {0: 0.0, 1: 2.0}, {}])
+def test_steps_without_a_code_0_gain_fail(gains):
+    with pytest.raises(ProcedureError):
+        procedure.step_ratios(gains)
+
+
+def test_step_gaps_from_the_case():
+    parameters, readings = procedure.parse(READINGS)
+    rows = procedure.derive(parameters, readings)
+    for row in rows:
+        expected = 100.0 * 4.0 / 4096.0 if row["code"] == 5 else 0.0
+        assert row["model_step"] == pytest.approx(row["code"] + 1.0)
+        assert row["step_gap_pct"] == pytest.approx(expected, abs=1e-9)
+
+
+def test_a_reference_2_mv_off_moves_every_gain_and_no_step():
+    parameters, readings = procedure.parse(READINGS)
+    true = procedure.derive(parameters, readings)
+    off = procedure.derive(parameters, readings, vref=0.602)
+    for right, wrong in zip(true, off):
+        assert 100.0 * (wrong["gain"] / right["gain"] - 1.0) == pytest.approx(100.0 / 300.0)
+        assert wrong["gap_pct"] - right["gap_pct"] == pytest.approx(0.333, abs=2e-3)
+        assert wrong["step"] == pytest.approx(right["step"], rel=1e-12)
+        assert wrong["step_gap_pct"] == pytest.approx(right["step_gap_pct"], abs=1e-9)
+
+
+@pytest.mark.parametrize("vref", [0.0, -0.6, float("nan")])
+def test_a_reference_that_is_no_reading_fails(vref):
+    parameters, readings = procedure.parse(READINGS)
+    with pytest.raises(ProcedureError):
+        procedure.derive(parameters, readings, vref=vref)
+
+
+def test_code_0_off_moves_every_step():
+    # code 0's plus reading two counts low: its gain falls by 4 / 4096, every other step rises as much
+    lines = replaced("reading code=0 input=plus volts=3.000000000000e-01 window=4096 count=3072",
+                     "reading code=0 input=plus volts=3.000000000000e-01 window=4096 count=3070")
+    rows = procedure.derive(*procedure.parse(lines))
+    expected = 100.0 * (1.0 / (1.0 - 4.0 / 4096.0) - 1.0)
+    assert rows[1]["step_gap_pct"] == pytest.approx(expected)
+    assert rows[7]["step_gap_pct"] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("count2, count5, code", [(3066, 3074, 2), (3070, 3080, 5)])
+def test_worst_step_in_either_order(count2, count5, code, capsys):
+    # code 2 six or two counts low, code 5 two or eight counts high
+    lines = replaced("reading code=2 input=plus volts=1.000000000000e-01 window=4096 count=3072",
+                     f"reading code=2 input=plus volts=1.000000000000e-01 window=4096 count={count2}")
+    lines = [line.replace("count=3074", f"count={count5}") for line in lines]
+    parameters, readings = procedure.parse(lines)
+    rows = procedure.derive(parameters, readings)
+    procedure.report(parameters, rows, parameters["vref"])
+    printed = capsys.readouterr().out
+    moved = {2: (count2 - 3072) * 2.0 / 4096.0, 5: (count5 - 3072) * 2.0 / 4096.0}
+    assert f"step_gap_worst_code = {code}\n" in printed
+    assert f"step_gap_worst_pct = {100.0 * moved[code]:+.4f}\n" in printed
+    assert f"gain_gap_worst_code = {code}\n" in printed
+
+
 @pytest.mark.parametrize(
     "lines",
     [
