@@ -29,9 +29,9 @@ module model_bench;
     );
 
     // run settings
-    integer cycles, skip, code, record, shorted;
-    real dc, amplitude, frequency, x1_peak, x2_peak, cpu_start;
-    string record_name;
+    integer cycles, skip, code, record, shorted, states;
+    real dc, amplitude, frequency, x1_peak, x2_peak, cpu_start, x1_decided, x2_decided;
+    string record_name, states_name;
 
     // clock as the board's: first rising edge at half a period
     initial begin
@@ -66,17 +66,29 @@ module model_bench;
         short = shorted[0];
         record = $fopen(record_name, "w");
         if (record == 0) $fatal(1, "can't write %s", record_name);
+        states = 0;
+        if ($value$plusargs("states=%s", states_name)) begin
+            states = $fopen(states_name, "w");
+            if (states == 0) $fatal(1, "can't write %s", states_name);
+        end
         x1_peak = 0.0;
         x2_peak = 0.0;
 
         // decision n is made at the rising edge n and read at the rising edge n + 1
+        // Its states are taken at edge n, x1 as Cs2 held it from the fall before and x2 as the latch saw it.
         @(posedge clk);
         repeat (skip) @(posedge clk);
+        x1_decided = dut.x1_sampled;
+        x2_decided = x2;
         repeat (cycles) begin
             @(posedge clk);
             $fdisplay(record, "%0d", dout);
+            if (states != 0) $fdisplay(states, "%.9e %.9e", x1_decided, x2_decided);
+            x1_decided = dut.x1_sampled;
+            x2_decided = x2;
         end
         $fclose(record);
+        if (states != 0) $fclose(states);
         $display("x1_peak = %.5f", x1_peak);
         $display("x2_peak = %.5f", x2_peak);
         $finish;
