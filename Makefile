@@ -93,42 +93,63 @@ spectrum: layout
 	echo "$$? $$start $$(date +%s) $$commit $$changed" > build/spectrum.status
 	@$(MAKE) --no-print-directory spectrum-record
 
-spectrum-record: $(PYTHON)
+# The record is too short for an SNDR (4 of the band's 16 bins are left for noise), so its third harmonic is
+# compared with the noiseless model's at the same tone and length, with the parameters of make's model run.
+SPECTRUM_PARAMETERS := $(MODEL_RUN)/spec/model/tt/model_parameters.json
+SPECTRUM_COMPARE := build/spectrum_compare
+
+$(SPECTRUM_PARAMETERS):
+	@echo "$@: no model run at tt to compare with; run make first" >&2; exit 1
+
+spectrum-record: $(PYTHON) $(SPECTRUM_PARAMETERS)
 	@read status start end commit changed < build/spectrum.status || { echo "build/spectrum.status: no run of make spectrum" >&2; exit 1; }; \
 	rm -f doc/spectrum_transistor.png; \
-	figures=$$($(PYTHON) scripts/spectrum.py $(SPECTRUM_RUN)/spectrum_bits.txt --plot doc/spectrum_transistor.png \
+	figures=$$($(PYTHON) scripts/spectrum.py $(SPECTRUM_RUN)/spectrum_bits.txt --harmonic 3 --plot doc/spectrum_transistor.png \
 		--title "Transistor modulator at tt, G = 1, -3 dBFS at 7812.5 Hz" 2>&1); analysed=$$?; \
+	rm -rf $(SPECTRUM_COMPARE); \
+	comparison=$$($(PYTHON) scripts/spectrum_compare.py $(SPECTRUM_RUN)/spectrum_bits.txt \
+		--parameters $(SPECTRUM_PARAMETERS) --work $(SPECTRUM_COMPARE) 2>&1); compared=$$?; \
 	[ -n "$$commit" ] || { commit=$$(git rev-parse --short HEAD); changed=1; }; \
 	[ "$$changed" = 0 ] || commit="$$commit with uncommitted changes"; \
 	{ echo "Transistor spectrum at tt (1.2 V, 27 C), G = 1, 0.4247 V differential peak (-3 dBFS) at 7812.5 Hz"; \
-	  echo "Run: signoff sim sweeps/crossings.toml spectrum --corner tt, then scripts/spectrum.py on its record"; \
+	  echo "Run: signoff sim sweeps/crossings.toml spectrum --corner tt, then scripts/spectrum.py --harmonic 3 on its record"; \
 	  echo "Commit: $$commit"; \
 	  echo "Simulation finished: $$(date -u -d @$$end '+%Y-%m-%d %H:%M UTC') after $$((end - start)) s, exit status $$status (log in build/spectrum.log)"; \
 	  echo "Cycles: 200 skipped, then the record"; \
 	  echo "Analysed: $$(date -u '+%Y-%m-%d %H:%M UTC'), exit status $$analysed"; \
-	  echo "$$figures"; } > doc/spectrum_transistor.txt; \
+	  echo "$$figures"; \
+	  echo; \
+	  echo "Noiseless model, same tone and length, first of 16 windows against the record: scripts/spectrum_compare.py, exit status $$compared"; \
+	  echo "Model parameters: $(SPECTRUM_PARAMETERS), written $$(date -u -r $(SPECTRUM_PARAMETERS) '+%Y-%m-%d %H:%M UTC'), noise sources off"; \
+	  echo "$$comparison"; } > doc/spectrum_transistor.txt; \
 	cat doc/spectrum_transistor.txt; \
-	[ "$$status" = 0 ] && [ "$$analysed" = 0 ]
+	[ "$$status" = 0 ] && [ "$$analysed" = 0 ] && [ "$$compared" = 0 ]
 
 # The test controller through the stock OpenROAD flow, about a minute on two cores
 .PHONY: flow
 flow:
 	signoff sim signoff/modulator.toml flow
 
-# Datasheet plots in doc/ from recorded runs: the model at tt and its SNDR sweep, gain at three corners, power at
-# tt, each on one core (about 40 minutes). TRANSISTOR_RUN=build/signoff/crossings.sim.spectrum adds the overlay
-# of the transistor spectrum.
+# Datasheet plots in doc/ from recorded runs: the model bench and gain at three corners, power at tt, each on one
+# core, the SNDR sweep over amplitude of the tt model run, and the R * C1 sweep of all three, which runs three
+# models at a time. TRANSISTOR_RUN=build/signoff/crossings.sim.spectrum adds the overlay of the transistor spectrum.
 PLOTS := build/signoff/plots
 PLOTS_SWEEP := build/datasheet_sweep
+PLOTS_CORNERS := tt ss_cold ff_hot
+PLOTS_MODELS := $(foreach corner,$(PLOTS_CORNERS),--model-run $(PLOTS)_model_$(corner))
 .PHONY: datasheet-plots
 datasheet-plots: build layout $(PYTHON)
-	signoff sim signoff/modulator.toml model --corner tt -j 1 --out $(PLOTS)_model
-	for corner in tt ss_cold ff_hot; do \
+	for corner in $(PLOTS_CORNERS); do \
+		signoff sim signoff/modulator.toml model --corner $$corner -j 1 --out $(PLOTS)_model_$$corner || exit 1; \
 		signoff sim signoff/modulator.toml gain --corner $$corner -j 1 --out $(PLOTS)_gain_$$corner || exit 1; \
 	done
 	signoff sim signoff/modulator.toml power --corner tt -j 1 --out $(PLOTS)_power
-	$(PYTHON) scripts/datasheet_plots.py sweep --model-run $(PLOTS)_model --work $(PLOTS_SWEEP) \
+	$(PYTHON) scripts/datasheet_plots.py sweep --model-run $(PLOTS)_model_tt --work $(PLOTS_SWEEP) \
 		--table $(PLOTS_SWEEP)/sndr_sweep.csv
-	$(PYTHON) scripts/datasheet_plots.py plots --model-run $(PLOTS)_model --sweep $(PLOTS_SWEEP)/sndr_sweep.csv \
+	$(PYTHON) scripts/datasheet_plots.py rc-sweep $(PLOTS_MODELS) --work $(PLOTS_SWEEP)/rc \
+		--table $(PLOTS_SWEEP)/sndr_vs_rc.csv
+	$(PYTHON) scripts/datasheet_plots.py plots --model-run $(PLOTS)_model_tt --sweep $(PLOTS_SWEEP)/sndr_sweep.csv \
 		--gain-run $(PLOTS)_gain_tt --gain-run $(PLOTS)_gain_ss_cold --gain-run $(PLOTS)_gain_ff_hot \
 		--power-run $(PLOTS)_power $(if $(TRANSISTOR_RUN),--transistor-run $(TRANSISTOR_RUN)) --out doc
+	$(PYTHON) scripts/datasheet_plots.py rc-plot --table $(PLOTS_SWEEP)/sndr_vs_rc.csv --out doc
+	$(PYTHON) scripts/datasheet_plots.py code-plot $(PLOTS_MODELS) --out doc

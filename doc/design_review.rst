@@ -237,6 +237,144 @@ these findings are named in the review table beside this document.
      - minor
      - Sweeps outside CI live in sweeps/, and CI's configurations hold only benches that a row uses.
      - reading
+   * - R27
+     - OTA1's .noise estimate, 57 nV/rtHz, gives 114 nV/rtHz at the input at G = 1 against the resistors'
+       126 nV/rtHz, so the resistors do not dominate as the specification's noise plan has them.
+     - major
+     - Lower OTA1's in-band noise to 45 nV/rtHz within the power limit, and redraw its input pair.
+     - the .noise of integ1 in the model bench, sndr_g1 at every corner
+   * - R28
+     - OTA1's common-mode phase margin is 56.5 degrees at ff_hot and 55.8 at the fast-hot-low crossing
+       against the 60 degree budget, and its DC gain over the swing 71.9 dB at ff_hot against 72.
+     - minor
+     - Bring the common-mode loop to 60 degrees and the gain over the swing to 72 dB at every corner and
+       crossing.
+     - stab1 at the corners and crossings
+   * - R29
+     - stab1 and cbank judge schematic pieces of integ1, while the drawn cell adds about 100 fF between x1p
+       and x1n, and no run shows the drawn loop stable.
+     - major
+     - A closed-loop run on the extracted integ1 from its ports, read as a phase margin.
+     - a project row on the extracted integ1
+
+Review of the model, logic and datasheet landings
+-------------------------------------------------
+
+The landings of the real-number model, the controller's benches and flow, the production procedure and the
+datasheet were read, the model's loop equations were checked against the cells, and the records at tt were
+analysed again by a separate spectrum code. R42 came from runs of the model bench at the five crossings in a
+copy of the project. The review table beside this document gives the runs that cover each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R30
+     - sndr_g1 held only at the tuning code that the model bench picked from integ1's transfer at 10 kHz,
+       and no production step set that code: every reading of the procedure is a DC count, which does not
+       move with R * C1. With code 4 at ff_hot the model gave 74.2 dB at bin 83.
+     - major
+     - A trim from the pins written in the procedure (a tone captured at every code, the best window of
+       three codes kept), run on the model at every corner, with sndr_g1 read at the code it picks.
+     - the model bench's trim and trim_pick at every corner, the procedure's trim step
+   * - R31
+     - The model-against-transistor check could not fail: at 0.25 FS the bitstream repeats every 8 bits, so
+       the 512-bit mean is 0.25 whatever the model's coefficients, and the model ran at another code than
+       the deck.
+     - major
+     - The model at the deck's code, and a project row on x1 and x2 at the sample instants (rms and peak)
+       against the model's, shown once to fail with C1 off by 20%.
+     - mean512's model_states row at every corner
+   * - R32
+     - The transistor spectrum's SNDR counted 4 noise bins of the 16 in band and read above its own SFDR.
+     - minor
+     - The spectrum code refuses a record that leaves fewer than half of the band's bins for noise, and the
+       transistor record is compared with the noiseless model on its third harmonic.
+     - the spectrum tests, make spectrum
+   * - R33
+     - The procedure never specified VREFP, VREFN, ibias or the input common mode, and a 2 mV error of the
+       reference moves every derived gain by 0.33%.
+     - minor
+     - A settings table, and each gain step reported as G_k / G_1, in which the reference cancels.
+     - the procedure bench
+   * - R34
+     - The check that the rppd resistors made noise compared the G = 1 density with 0.95 times 16kTR, which
+       OTA1's share alone exceeds at ff_hot, so silent resistors would pass there.
+     - minor
+     - Solve the G = 1 and G = 8 densities for the resistors' share and hold it within 10% of 16kTR.
+     - the model bench at every corner
+   * - R35
+     - sndr_g1 depended on the noise seed (76.21 to 78.34 dB over 12 seeds at tt), and the loop sat at
+       k = c / (a1 b) = 2, on the edge of a steep fall of SNDR below it.
+     - major
+     - sndr_g1, dr and sfdr_g1 as the worst over four fixed seeds and four tones, and the loop placed where
+       SNDR is flat in k, chosen from a model sweep at the three corners.
+     - the model bench at every corner, the sweep of SNDR against R * C1
+   * - R42
+     - At ff, 1.32 V, -40 C with fast passives the model bench failed, because ngspice's gmin-stepping notes
+       on stderr landed inside a printed figure when both streams shared one pipe.
+     - major
+     - Keep stderr apart: figures from stdout only, failures searched in both, both logged.
+     - a test of the command benches' parser, the model bench at that crossing
+
+Review of the I/Q variant plan
+------------------------------
+
+The plan of an I/Q pair that shares the second integrator by interleaving was read with the single-channel
+plan and the landed cells, and its cases were worked in a behavioural model of two interleaved loops. The
+pair is not built yet, so these findings are covered by nothing so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R36
+     - Crosstalk is set by OTA2's settling of the swap between x2_I and x2_Q and enters at the second
+       integrator's input, where the loop divides it by only about 10 dB at 22.8 kHz.
+     - major
+     - Settle the swap to 0.3% at every corner with the isolation switches included.
+     - settle_iq, model_iq's crosstalk at bin 233
+   * - R37
+     - mean_iq cannot fail: at plus and minus 0.25 FS the means stay exact whatever OTA2 does.
+     - major
+     - Inputs at plus and minus 0.5 FS, and each channel's x2 held against model_iq.
+     - mean_iq at every corner
+   * - R38
+     - The pair's cost (about 3.3 s a cycle) takes two-core CI over its 120 minutes, and the breakpoint
+       train sits where only the single channel's latch regenerates.
+     - major
+     - Measure the cost first, run the x2 comparison over about 192 cycles, and put fine trains after both
+       clock edges.
+     - rusage on the pair's deck, two-core CI
+   * - R39
+     - I and Q are sampled half a period apart, which gives a -44 dBc image at 25 kHz when paired sample by
+       sample.
+     - minor
+     - The datasheet states the skew and the half-sample delay that the decimator applies to I.
+     - model_iq
+   * - R40
+     - The quantizer's window against the swap of OTA2's output is misstated, and the fast-cold crossing is
+       not run.
+     - minor
+     - Bound the largest input that the swap can overturn, below 1 mV, at the corners and the crossing.
+     - quant_iq
+   * - R41
+     - The cell list does not work as written: two OTA1s on one bias branch, no port for the mux output,
+       and dout_q changes after the controller's sampling edge.
+     - major
+     - A bias_iq cell, the mux output as a port, and the controller sampling the selected channel where it
+       is stable.
+     - the logic bench with dout_q, the flow
 
 Changes to the plan since the review
 ------------------------------------
@@ -317,3 +455,13 @@ Changes to the plan since the review
      - dac, board, mean512, mean_g8, testmode, power, startup, overload
      - the modulator benches at every corner, mean512 at the five crossings, rusage on mean_g8 over 64
        cycles at tt
+   * - C9
+     - Cs2 is two 43.8 fF units in place of two 50 fF units, so b = Cs2 / Ci2 = 1/4 with c = 1/7 and
+       k = c / (a1 b) = 16/7 at a1 = 0.25 (R35). A model sweep showed SNDR falling steeply below k of
+       about 2 and flat from there to about 2.9, and the tuning bank now spans that plateau at every
+       corner. The production trim picks the code from a tone captured at each code (R30). The model
+       bench holds its input over half a period in place of an eighth, which halves its CPU and moves
+       nothing in band, because the hold's images fall on the tone itself.
+     - major
+     - integ2, the sampling load of x1 in stab1, gain and model_integ1, the model, the procedure
+     - every modulator bench, stab2 and the model bench at every corner

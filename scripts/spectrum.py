@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""In-band spectrum figures of a modulator's output record (SNDR, SFDR, noise floor)."""
+"""In-band spectrum figures of a modulator's output record (SNDR, SFDR, harmonics, noise floor)."""
 
 import argparse
 import math
+import numbers
 import sys
 
 import numpy as np
@@ -27,6 +28,14 @@ WINDOW_TERMS = (
 LOBE = len(WINDOW_TERMS)
 
 FULL_SCALE_POWER = 0.5
+
+# A harmonic is read only when its centre and the two bins either side lie clear of the DC and tone lobes.
+# Leaving out the shared bins beyond them costs at most 0.1 dB (a harmonic half a bin off), 0.03 dB coherent.
+HARMONIC_CLEAR = 2
+
+
+class TooFewNoiseBins(ValueError):
+    """The record is sound but too short for the band to hold a noise estimate."""
 
 
 def check_record(samples, levels="bits"):
@@ -113,6 +122,13 @@ def check_tone(tone_bin, edge):
     return int(tone_bin)
 
 
+def stands_out(power, peak, tone_db):
+    """Whether bin peak stands more than tone_db above the mean of the bins just outside its lobe."""
+    near = np.arange(peak - 2 * LOBE - 1, peak + 2 * LOBE + 2)
+    near = near[(near > LOBE) & (near < power.size) & (np.abs(near - peak) > LOBE)]
+    return near.size == 0 or power[peak] > np.mean(power[near]) * 10 ** (tone_db / 10)
+
+
 def analyse(samples, fs=FS, band=BAND, tone_bin=None, levels="bits"):
     """SNDR, SNR and SFDR of the record's in-band tone, against a full-scale sine of amplitude 1.
 
@@ -120,6 +136,10 @@ def analyse(samples, fs=FS, band=BAND, tone_bin=None, levels="bits"):
     sum of the other in-band bins above the DC lobe (bins 0 to 7), harmonics included. Bins under the DC and
     tone lobes are left out of the noise rather than filled in, which suits a shaped floor that is low there.
     On a white floor it reads low by the share of the band they take (9% at 65536 samples, 0.4 dB).
+
+    A record that leaves fewer than half of the band's bins (1 to the edge) for noise raises TooFewNoiseBins,
+    a ValueError. A 4096-sample record with a tone at bin 5 keeps 4 of 16, and its SNDR would be set by
+    whichever of those few bins holds a harmonic. harmonic() still reads such a record.
     """
     record = check_record(samples, levels)
     count = record.size
@@ -138,8 +158,11 @@ def analyse(samples, fs=FS, band=BAND, tone_bin=None, levels="bits"):
     in_band[LOBE + 1 : edge + 1] = True
     in_band[signal_bins] = False
     noise_bins = np.flatnonzero(in_band)
-    if noise_bins.size == 0:
-        raise ValueError("no in-band bins are left for noise outside the DC and tone lobes")
+    if noise_bins.size < edge / 2:
+        raise TooFewNoiseBins(
+            f"the record of {count} samples with its tone at bin {tone} leaves {noise_bins.size} of the band's "
+            f"{edge} bins for noise outside the DC and tone lobes, fewer than half, so it gives no SNDR"
+        )
     noise_power = float(np.sum(power[noise_bins]))
 
     # harmonics, out of the noise for SNR only
@@ -191,9 +214,7 @@ def noise_floor(samples, fs=FS, band=BAND, tone_bin=None, levels="bits", tone_db
 
     if tone_bin is None:
         peak = find_tone(power, edge)
-        near = np.arange(peak - 2 * LOBE - 1, peak + 2 * LOBE + 2)
-        near = near[(near > LOBE) & (near < power.size) & (np.abs(near - peak) > LOBE)]
-        if near.size == 0 or power[peak] > np.mean(power[near]) * 10 ** (tone_db / 10):
+        if stands_out(power, peak, tone_db):
             in_band[lobe(peak, power.size - 1)] = False
     else:
         in_band[lobe(check_tone(tone_bin, edge), power.size - 1)] = False
@@ -201,6 +222,64 @@ def noise_floor(samples, fs=FS, band=BAND, tone_bin=None, levels="bits", tone_db
     if not np.any(in_band):
         raise ValueError("no in-band bins are left for noise outside the DC and tone lobes")
     return float(np.sum(power[in_band]))
+
+
+def harmonic(samples, order=3, fs=FS, band=BAND, tone_bin=None, levels="bits", tone_db=20.0):
+    """Level of the tone's harmonic of the given order, in dBc, under the key "dbc".
+
+    The tone is found as analyse() finds it, and it must stand more than tone_db above the bins just outside
+    its lobe. The harmonic sits at order times the tone's frequency, folded into 0 to fs/2 when it lies above
+    fs/2 ("aliased" is then True). Its power is the sum of the bins within 7 of its own, less any that the DC
+    or tone lobe holds, against the tone's lobe power, and any noise in those bins counts with it. A harmonic
+    whose centre comes within two bins of either lobe, or whose lobe reaches fs/2, is refused. One above the
+    band edge is read the same way ("in_band" is then False), but there the modulator's shaped noise can fill
+    its lobe, so the figure is only an upper bound. Unlike analyse(), this needs no noise bins, so a
+    4096-sample record with its tone at bin 5 reads as well as a long one.
+    """
+    if isinstance(order, bool) or not isinstance(order, numbers.Integral) or order < 2:
+        raise ValueError(f"harmonic order must be a whole number of 2 or more, not {order!r}")
+    order = int(order)
+    record = check_record(samples, levels)
+    count = record.size
+    bin_hz = fs / count
+    edge = band_edge(count, fs, band)
+    power = power_spectrum(record)
+    nyquist = count // 2
+
+    tone = find_tone(power, edge) if tone_bin is None else check_tone(tone_bin, edge)
+    tone_bins = lobe(tone, nyquist)
+    tone_power = float(np.sum(power[tone_bins]))
+    if tone_power <= 0 or not stands_out(power, tone, tone_db):
+        raise ValueError(f"record holds no tone: bin {tone} stands less than {tone_db:g} dB above its neighbours")
+    tone_hz = float(np.sum(tone_bins * power[tone_bins]) / tone_power * bin_hz)
+
+    aliased = order * tone_hz > fs / 2
+    folded = math.fmod(order * tone_hz, fs)
+    if folded > fs / 2:
+        folded = fs - folded
+    center = int(round(folded / bin_hz))
+    if center - HARMONIC_CLEAR <= LOBE:
+        raise ValueError(f"harmonic {order} at {folded:.1f} Hz (bin {center}) lands on the DC lobe")
+    if abs(center - tone) <= LOBE + HARMONIC_CLEAR:
+        raise ValueError(f"harmonic {order} at {folded:.1f} Hz (bin {center}) lands on the tone's lobe at bin {tone}")
+    if center + LOBE > nyquist:
+        raise ValueError(f"harmonic {order} at {folded:.1f} Hz (bin {center}) has its lobe across fs/2")
+
+    bins = np.arange(center - LOBE, center + LOBE + 1)
+    bins = bins[(bins > LOBE) & (np.abs(bins - tone) > LOBE)]
+    harmonic_power = float(np.sum(power[bins]))
+    return {
+        "order": order,
+        "dbc": 10 * math.log10(harmonic_power / tone_power) if harmonic_power > 0 else float("-inf"),
+        "bin": center,
+        "hz": folded,
+        "aliased": aliased,
+        "in_band": center <= edge,
+        "tone_bin": tone,
+        "tone_hz": tone_hz,
+        "signal_dbfs": decibels(tone_power / FULL_SCALE_POWER),
+        "samples": count,
+    }
 
 
 def worst(results, key="sndr_db"):
@@ -221,7 +300,10 @@ def decibels(ratio):
 
 
 def plot(samples, path, fs=FS, band=BAND, title=None, levels="bits"):
-    """Write the spectrum in dBFS against log frequency, with the band edge marked, as a PNG."""
+    """Write the spectrum in dBFS against log frequency, with the band edge marked, as a PNG.
+
+    The title gives SNDR and SFDR, or the third harmonic in dBc for a record too short for an SNDR.
+    """
     import matplotlib
 
     matplotlib.use("Agg")
@@ -229,7 +311,13 @@ def plot(samples, path, fs=FS, band=BAND, title=None, levels="bits"):
 
     record = check_record(samples, levels)
     count = record.size
-    result = analyse(record, fs, band, levels=None)
+    edge = band_edge(count, fs, band)
+    try:
+        result = analyse(record, fs, band, levels=None)
+        figures = f"SNDR {result['sndr_db']:.1f} dB, SFDR {result['sfdr_db']:.1f} dB"
+    except TooFewNoiseBins:
+        result = harmonic(record, 3, fs, band, levels=None)
+        figures = f"third harmonic {result['dbc']:.1f} dBc, too few noise bins for SNDR"
     power = power_spectrum(record)
 
     # Scaled so that a sine's peak reads its level in dBFS, and noise reads per noise bandwidth.
@@ -239,7 +327,7 @@ def plot(samples, path, fs=FS, band=BAND, title=None, levels="bits"):
     floor = 1e-25
 
     level = 10 * np.log10(np.maximum(scaled[shown], floor))
-    floor_level = np.median(level[LOBE : result["band_bins"]])
+    floor_level = np.median(level[LOBE:edge])
     bottom = max(-200.0, 20 * math.floor((floor_level - 30) / 20))
 
     figure, axes = pyplot.subplots(figsize=(8, 4.5), dpi=100)
@@ -250,10 +338,7 @@ def plot(samples, path, fs=FS, band=BAND, title=None, levels="bits"):
     axes.set_ylim(bottom, 20)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel(f"dBFS (NBW {noise_bandwidth(count) * fs / count:.0f} Hz)")
-    summary = (
-        f"SNDR {result['sndr_db']:.1f} dB, SFDR {result['sfdr_db']:.1f} dB, "
-        f"{result['signal_dbfs']:.2f} dBFS at {result['tone_hz']:.1f} Hz, {count} samples"
-    )
+    summary = f"{figures}, {result['signal_dbfs']:.2f} dBFS at {result['tone_hz']:.1f} Hz, {count} samples"
     axes.set_title(f"{title}\n{summary}" if title else summary, fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
@@ -286,26 +371,43 @@ def main(argv=None):
     parser.add_argument("--band", type=float, default=BAND, help="band edge in Hz")
     parser.add_argument("--tone-bin", type=int, help="the tone's bin, in place of the largest in band")
     parser.add_argument("--analog", action="store_true", help="accept any finite values, not only bits")
+    parser.add_argument("--harmonic", type=int, metavar="N", help="also print harmonic N in dBc")
     parser.add_argument("--plot", metavar="PNG", help="write the spectrum to this PNG")
     parser.add_argument("--title", help="first line of the plot's title")
     arguments = parser.parse_args(argv)
     levels = None if arguments.analog else "bits"
 
+    refusal = None
     try:
         record = read_record(arguments.record)
-        result = analyse(record, arguments.fs, arguments.band, arguments.tone_bin, levels)
+        try:
+            result = analyse(record, arguments.fs, arguments.band, arguments.tone_bin, levels)
+        except TooFewNoiseBins as error:
+            if arguments.harmonic is None:
+                raise
+            refusal = error
+        if arguments.harmonic is not None:
+            level = harmonic(record, arguments.harmonic, arguments.fs, arguments.band, arguments.tone_bin, levels)
     except ValueError as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1
 
+    # A short record gives its harmonic alone, and the refusal goes to stderr with it.
+    if refusal is not None:
+        print(f"spectrum: no SNDR: {refusal}", file=sys.stderr)
+        result = level
     print(f"samples = {result['samples']}")
     print(f"tone_bin = {result['tone_bin']}")
     print(f"tone_hz = {result['tone_hz']:.1f}")
     print(f"signal_dbfs = {result['signal_dbfs']:.2f}")
-    print(f"sndr_db = {result['sndr_db']:.2f}")
-    print(f"sfdr_db = {result['sfdr_db']:.2f}")
-    print(f"noise_bins = {result['noise_bins']}")
-    print(f"spur_hz = {result['spur_hz']:.1f}")
+    if refusal is None:
+        print(f"sndr_db = {result['sndr_db']:.2f}")
+        print(f"sfdr_db = {result['sfdr_db']:.2f}")
+        print(f"noise_bins = {result['noise_bins']}")
+        print(f"spur_hz = {result['spur_hz']:.1f}")
+    if arguments.harmonic is not None:
+        print(f"harmonic{level['order']}_hz = {level['hz']:.1f}")
+        print(f"harmonic{level['order']}_dbc = {level['dbc']:.2f}")
 
     if arguments.plot:
         try:

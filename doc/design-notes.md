@@ -42,6 +42,16 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Extracted OTA1 at three times its schematic's device count.** Magic extracts every gate finger as a device of its own, so OTA1's 31 transistors came out as 106 devices, and a modulator cycle with the extracted integ1 took about 45% more CPU. The input pair, tail, output PMOS, cascodes and error pair now have fewer, wider fingers (the input pair as eight single-finger 20 um PCells in a row ABBABAAB), which leaves 48 devices. cm_pm_deg at ff_hot fell from 59.2 to 56.5 degrees on the schematic, about one degree each from the output PMOS and the tail.
 - **OTA1's common-mode loop out of range at ss_cold with 6 um load fingers.** In the kit's model the finger width changes a device's current, not only its parasitics. As two 6 um fingers, XMF3 and XMF4 copied XMNB's 4 um fingers with more current than the input pair gave each side at ss_cold (about 2.94 uA), so XMN3 and XMN4 turned off, d1 fell to 0.09 V and both outputs sat at vdd. XMF3 and XMF4 keep four 3 um fingers, which leaves XMN3 0.64 uA at ss_cold.
 
+The matched groups of the drawn integ1 are these.
+
+| Matched group | Pattern |
+|---|---|
+| Input and DAC resistors, both sides | One row of 34 rppd units (1 x 233.2 um, 2 um pitch), two dummies at each end. Every positive unit has its negative twin at the mirror position; the base, g0 and DAC resistors of each side have their centroid at the centre, g1 half a pitch off, g2 is the centre pair |
+| Tuning banks, both sides | 9 x 6 cmim units: the 28 active units in a 7 x 4 checkerboard of the two sides inside a ring of dummies; each P unit is the image of its N unit through the centre |
+| OTA1 input pair | Eight single-finger 20 um PCells in one row, ABBABAAB, in one NWell tied to the tail |
+| OTA1 loads XMF3/XMF4 | ABBA |
+| Sense and divider resistors | One row of 34 units (0.5 x 196.6 um): dummy, (XRSP XRSN XRSN XRSP) x 5, the 12 divider units, dummy |
+
 ## Quantizer, DAC, phase generator and input short
 
 - **Phase generator current and simulation cost.** The kit delay cell gives only 0.34 ns at tt, so a retiming phase T/16 after ph1 took 27 such cells, and the generator drew 11.5 uA and most of the modulator's simulation time. phr now comes from an rppd and cap_cmim delay. The 15 kit delay cells of the non-overlap, which still took about 700 of the 865 timepoints of each modulator cycle, gave way to a two-section rppd and cap_cmim ladder sensed by kit inverters. With the DAC retimed at ph2 that ladder and phr are gone.
@@ -107,3 +117,76 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Density markers in the controller's flow.** The flow's own KLayout check reports 13 markers on the routed controller, all of them global density and 800 um coverage rules (Activ, GatPoly, Metal1 to Metal5 at 11 to 24% against 15 to 35%). Those rules are judged on the whole chip after fill, and the stock fill cannot reach them on a 138 um block, so the flow bench prints them as drc_density_markers and counts every other rule in violations.
 - **Icarus and $isunknown.** Icarus 13 returns 1 from `$isunknown` on a concatenation even when every bit is known, so the reset and logic benches test for unknowns with a reduction XOR.
 - **Transistor spectrum at the wrong amplitude.** The first spectrum deck drove 0.15 V a side, 0.3 V differential peak, which is -6 dBFS and not the -3 dBFS asked for, because half of full scale was taken for -3 dB. The run was stopped after 55 minutes and started again with 0.2123 V a side (0.4247 V, -3.0 dBFS, which the record reads back as -3.00 dBFS).
+- **A model check that could not fail (R31).** At 0.25 FS the bitstream repeats every 8 bits, so model_agreement read the same 512-bit mean whatever the loop's coefficients, and the model ran at the trimmed code while the deck ran code 4. mean512 now runs the model at the deck's own code (read from its t2 t1 t0 pins), writes x1 where ph1 falls and x2 at the decision for decisions 64 to 575 from the same transistor run, and the project row model_states holds the largest relative gap of their rms (about the mean) and peak to 16%. In the runs `signoff sim signoff/modulator.toml mean512 --corner C` on the circuit with the 43.8 fF Cs2 units the gaps were 10.29% at tt, 7.44% at ss_cold and 13.82% at ff_hot, each set by x1's peak. The model's x1 step per cycle is 4.5 to 5.7% smaller than the transistors', whose step matches T g / C1 within 0.3%, and it depends 20 to 28% less on the decision before last, because the one-pole OTA1 that fits the integrator's phase at 1 MHz (8.1 to 8.8 MHz) leaves part of each step's charge on the summing node into the next cycle. Scaling OTA1's bandwidth in the model did not close both parts (at tt 7.8, 6.9 and 10.2% for 1.25, 1.5 and 2 times), so the tolerance takes in this model error. The model's sample of x1 comes 0.08 to 0.18 ns ahead of the transistors' fall of ph1, worth about 0.2 mV. Rerun on the transistor states of those runs with C1 in the model 1.2 times larger and 1.2 times smaller, the row read 24.57% and 22.46% at tt, 18.43% and 23.14% at ss_cold, and 27.44% and 17.42% at ff_hot, while model_gap_pct stayed 0 (0.39% at ff_hot, one bit), so the new row fails where the locked mean does not. The reruns used only the model and the block figures read back from the runs' logs, with a script outside the project. The margin is thin at ff_hot on both sides (2.2 points under the tolerance, and 1.4 points over it with C1 divided by 1.2), and a better OTA1 in the model (a second pole or the summing node's capacitance) would let it tighten.
+
+## Loop placement, the trim and the SNDR row
+
+- **The loop on the edge of a cliff in k (R35).** With b = 2/7 and c = 1/7 the loop sat at k = c / (a1 b) = 2 at R * C1 = 625 ns, and the trim picked the code nearest 625 ns. We swept R * C1 in the model with each corner's block parameters, seeds 1 to 4 and bin 83 (runs outside CI, with the parameters of commit 713dbe2's model bench). The worst over the seeds fell from 76.5 to 77.2 dB on the plateau to 75.3 to 75.6 dB at 580 ns (k = 1.86) and about 72 dB at k = 1.55, and stayed flat up to about k = 2.9, then fell again slowly (75.0 dB at tt at k = 3.5). At ff_hot the bank tops out at 678 ns, k = 2.17, so most of its codes lay on the cliff. Fix: Cs2 became two 43.8 fF units (b = 1/4), which puts k at 16/7 at the nominal R * C1 and moves the plateau down in R * C1 by 12.5%, so the bank now spans it at every corner (ff_hot's codes 4 to 7 give k of 1.97 to 2.48, ss_cold's codes 0 to 5 give 1.85 to 3.12). Only the ratio Cd2 / Cs2 sets k, and a smaller Cs2 also unloads x1, so Cd2 and Ci2 stayed as they were.
+- **sndr_g1 read at one seed.** At one code and tone the SNDR of a 65536-sample record spreads over about 2 dB with the noise seed, because the noise dithers the loop's own third harmonic of bin 83, which falls in band. sndr_g1, sfdr_g1 and dr are now the worst over seeds 1 to 4 (and over the four tones), each printed. The worst is 0.3 to 1 dB below the one-seed figure, which leaves sndr_g1 0.29 dB of margin at tt, 0.35 dB at ss_cold and 1.05 dB at ff_hot. Between the codes the model sweep of SNDR against R * C1 dips to 75.75 dB at tt at 620 ns, so the row is met at the codes that the trim picks and not everywhere on the plateau. Lowering the noise gains little: with the noise density at 0.9 times the .noise estimate (b = 2/7, R * C1 of 650, 710 and 770 ns), the worst of four seeds at bin 83 rose by 0.1 to 0.9 dB at tt and ff_hot, and the noiseless loop itself gave only 77.6 to 79.7 dB there. The margin is not the 3 dB that the design review asks for, and OTA1's noise comes next.
+- **The first trim rule picked an end code.** The first version of the trim averaged each code's capture with its neighbours', over two codes at the ends of the bank. At tt it picked code 7 on the strength of a 78.2 dB capture at code 6 and 77.4 dB at code 7, two codes from the nearest code whose four-seed mean lay within 0.5 dB of the best (trim_off_codes = 2). Fix: the trim takes the middle code of the three adjacent codes whose captures sum highest, so an end code is never picked on two captures. On the same captures it picks code 5, and on six tester seeds of an earlier sweep it never landed more than one code from the best.
+- **The resistor-noise check could pass silent resistors (R34).** It compared the G = 1 density with 0.95 times the resistors' own 16kTR, and at ff_hot OTA1's share alone exceeds that. The bench now solves the G = 1 and G = 8 densities for the two shares, with the resistors at 8kTR (G + 1) / G^2 and OTA1 at e^2 (1 + 1/G)^2 referred to the input, and requires the resistors' share within 10% of 16kTR in power. It reads 126.46 against 126.38 nV/rtHz at tt, 116.86 against 116.80 at ss_cold and 131.84 against 131.62 at ff_hot.
+- **OTA1's offset fit had the x1 / a0 term with the wrong sign.** In the model OTA1 balances at node + offset1 = x1 / a0, and the fit subtracted x1 / a0 where it must add it. About 0.06% of the offset. Fixed.
+- **A figure split by stderr at ff, 1.32 V, -40 C (R42).** benches/spicerun.py and the model's runs merged ngspice's stderr into stdout, and at that crossing gmin-stepping notes on stderr landed inside a printed trim figure, so the model bench failed. Figures now come from stdout alone, failures are searched in both streams, both are logged, and a test feeds an interrupted figure. `signoff sim sweeps/crossings.toml model --corner ff_cold` then ran through: R * C1 from 337 to 659 ns over the codes, pick code 6 (613 ns), sndr_g1 77.06 dB, dr 92.32 dB, sfdr_g1 79.26 dB.
+- **Model records at twice the CPU they need.** The model bench held its input over an eighth of a period, and the input's events took about 60% of a record's 5.6 s. The input is now held over half a period. The hold's images lie at multiples of 2 fs about the tone, and sampling at fs folds them onto the tone itself, so nothing lands elsewhere in band. At tt, code 4 and bin 83, seeds 1 to 6 gave 76.90, 77.75, 76.49, 77.65, 77.62 and 77.72 dB with the old hold and 76.69, 76.86, 77.41, 77.62, 76.99 and 77.28 dB with the new one, at 2.5 to 3.2 s a record. The two sets differ by no more than the seeds do, since the loop's trajectory changes with any change.
+- **Overload and swings at the new point.** `make overload` at tt on the circuit with the 43.8 fF Cs2 units: after 1.3 FS for 40 cycles the 63-bit triangular mean was back within 2% FS and stayed there 78 cycles after the input returned, of which 57 are the filter's own delay, and after the gain change from code 0 to 7 it took 53 cycles (50 the filter's). During the overload x1 reached 1.05 V and x2 1.08 V differential. In the model bench at ss_cold (1.08 V) at the picked code, x1 peaks at 0.207 V and x2 at 0.090 V per side, and over ss_cold's eight codes in the sweep of SNDR against R * C1 at most 0.26 and 0.14 V, against 0.3 and 0.2 V.
+
+## Records of earlier runs
+
+These records were kept in the README while they were current. They describe the circuit before Cs2 became two 43.8 fF units (the loop placed at k = 16/7), and the runs they name were made on that circuit.
+
+### Simulation cost and the simulator's stops
+
+
+The whole modulator used to stop now and then with 'timestep too small', at clock edges and more often at the crossings of the specification's range. ngspice does not return to the last accepted solution after a failed Newton attempt, and the OSDI models start the next, shorter attempt from the failed one's last iterate, so one attempt that diverges ends the run whatever the step falls to. The stops captured came as the clock buffer switched, as ph1 rose or as the StrongARM latch regenerated, twice with x2 at a few mV, where the latch is slow to resolve. On this machine a run repeated gives the same result to the picosecond (two stops repeated at the same time, and CI on two and on eight cores gave the same figures), so each deck is one draw. The notes under Whole modulator record each attempt at one setting, with its result.
+
+The modulator benches now run with one setting: reltol 1e-4, trtol 56 (xtrtol 56 in testmode, whose XSPICE instances make ngspice use xtrtol), no maximum step, an ideal source on vdd, and the board's breakpoint trains: every 0.5 ns from the start of each rising clock edge to 11 ns after it, every 0.25 ns from 1.75 to 7.25 ns after it where ph1 rises and the latch regenerates, every 0.5 ns for 3.5 ns after each falling edge, and every 0.5 ns while the ramping supply passes from 0.45 to 0.95 V. Inside the trains the breakpoints bound the step, so trtol, which only scales the truncation-error tolerance, can be eight times ngspice's 7. The DAC cell now also holds each reference with 9.6 pF of cap_cmim: the board's 100 Ohm alone let both references spike by about 70 mV peak to peak at the clock edges, and with it they move by 8 mV (Whole modulator, above). With this setting every modulator deck ran through at its corners in CI's two-core run of commit 70c8798, and mean512 at the five crossings in the sweep of that commit (Runs at the crossings, below), as they had on copies of the same decks run beforehand. Without the 0.25 ns breakpoints mean_g8 stopped at tt after 550 cycles, and with a 2 ns maximum step testmode stopped at ff_hot; the cause inside the simulator is not found, so a change to any cell or bench draws every deck again.
+
+The cost of a modulator cycle is measured on mean_g8 at tt with ngspice's `rusage` on a copy of the deck that signoff writes, shortened to 64 cycles (outside CI). Rows run beside other simulations say so; their timepoints and iterations compare, their CPU seconds run high.
+
+| Circuit and setting | Maximum step | Timepoints | Iterations | CPU | A cycle |
+|---|---|---|---|---|---|
+| Before the DAC was retimed at ph2 (commit 43f252f), schematic | 0.2 ns | 76818 | 223583 | 222.8 s | 3.48 s |
+| Retimed at ph2 (commit fcc556d), schematic | 0.2 ns | 76867 | 214371 | 263.0 s | 4.11 s |
+| Retimed at ph2 (commit fcc556d), schematic | none | 32199 | 121067 | 135.8 s | 2.12 s |
+| integ1 extracted, OTA1 with fewer fingers (commit 6bbf0c4) | 0.2 ns | 77354 | 213085 | 299.1 s | 4.67 s |
+| The deck of commit 6bbf0c4 with the board's breakpoint train of commit 3ff56d0 | none | 37777 | 133648 | 190.8 s | 2.98 s |
+| The same with the 2 ns step, as the benches of commit 3ff56d0 run | 2 ns | 40884 | 139978 | 193.0 s | 3.02 s |
+| The same with the ramp train of commit 86b5086 too, as the benches of commit 55fdd54 run | 2 ns | 56817 | 174222 | 273.0 s | 4.27 s |
+| The benches of commit 55fdd54, run again later | 2 ns | 56811 | 174316 | 273.6 s | 4.28 s |
+| Ideal supply and trains at both clock edges, as the benches of commit c3df20b run (beside six other runs) | 2 ns | 57208 | 172252 | 364.9 s | 5.70 s |
+| The deck of commit df8d1bf at trtol 7, ngspice's default (beside five other runs) | 2 ns | 45552 | 147747 | 226.6 s | 3.54 s |
+| The same at trtol 56 (beside five other runs) | 2 ns | 25676 | 88152 | 123.0 s | 1.92 s |
+| The benches of commit 70c8798: trtol 56, no maximum step, 0.25 ns breakpoints where the latch regenerates, reference decoupling (beside CI's two runs) | none | 25444 | 86974 | 125.6 s | 1.96 s |
+
+The first 64 cycles carry the supply ramp and the start. Over 192 cycles the benches of commit 70c8798 took 248726 iterations and 340.2 s (for its first two minutes sharing a core with the 64-cycle run), so each cycle past the start costs 1264 iterations and about 1.7 s, against 2247 iterations a cycle at trtol 7 and the 1.4 s budget, which is still missed. No transistor cell or deck changed since, so the cost a cycle was not measured again. signoff/pending keeps simulation_cost with that figure.
+
+The gain bench costs about a third of what it did before commit c3df20b: 35.7 s a run at tt against 101 s (Whole modulator, gain bench at 27 runs a CI). It runs 27 times in CI.
+
+`taskset -c 0,1 bash .ci/run` on a clean clone of commit 4cbc567, with an empty HOME and CI=true, took 5805 s (96.8 minutes) and exited 0, against CI's limit of 120 minutes. signoff ran two simulations at a time. The modulator's spec check took 5389 s of it and its three faults 380 s. During the run one other simulation (the transistor spectrum, held to another core) and a few short model runs shared the machine. Against the 83.7 minutes of commit 70c8798 it adds the model bench at three corners, the model half of mean512, the logic, reset and flow benches, and the two new faults. On all eight cores the same CI on a second clean clone (commit 604d2b6, which differs from 4cbc567 only in README.md, doc/ and signoff/pending) took 2028 s (33.8 minutes), exit 0, with the same verdicts and the same figures; for its first 11 minutes the transistor spectrum still ran on one of the cores. A third clean clone, of commit 8d4a03e (README.md, doc/ and signoff/pending changed again), took 1601 s (26.7 minutes) on all eight cores with nothing else running, exit 0, again with the same verdicts and figures. After a clean-up of the model and mean512 commands (commit a7775cf, with no change of figure), `.ci/run` on a fresh clone with shared/ beside it, an empty HOME and CI=true, on all eight cores, took 1626 s (27.1 minutes), exit 0, with both verdicts SIGNOFF PASS and the same figures. The two-core time was not measured again on it. The eight-core run is under the 90 minutes asked of CI on this machine's cores. The two-core run, at 96.8 minutes, is under CI's 120-minute limit but above the 90 minutes of the two-core target, which commit 70c8798 met at 83.7 minutes before these benches were added.
+
+The controller idles at 5.33 uW (4.4 uA) in the power bench, with dout toggling at every cycle, against 2 uA in the supply-current budget of the plan, and the total stays 44 uW below the limit. Its deck runs with a 2 ns maximum step and KLU, with which it also runs through at ss_cold.
+
+OTA1's input-referred noise is an estimate from .noise of the OTA alone (57 nV/rtHz averaged over 100 Hz to 25 kHz at tt), which is above the 45 nV/rtHz of the noise budget. The whole first integrator's .noise, referred to its input pins, is 173 nV/rtHz at G = 1 at tt in the model bench, of which the resistors give 126. ngspice has no periodic noise analysis, so the noise of the clocked circuit is an estimate from .noise, and the model carries it as white noise of that density.
+
+
+### Runs at the crossings
+
+The block benches and mean512 were also run at the five crossings of the specification's ranges, outside CI, by `signoff run sweeps/crossings.toml -j 6` (what `make crossings` runs, here with six workers held to six cores, beside CI's two-core run on the other two) on commit 70c8798, with integ1 extracted and nominal devices: verdict SIGNOFF PASS in 1787 s. The crossings are ss at 1.08 V and 85 C with slow passives (ss_hot_low), ff at 1.08 V and 85 C with fast passives (ff_hot_low), ff at 1.32 V and -40 C with fast passives (ff_cold), ss at 1.08 V and -40 C with fast passives (ss_cold_fastpass) and ff at 1.32 V and 85 C with slow passives (ff_hot_slowpass). Every row below held, and mean512 ran through at all five with the one setting of the modulator benches. Each run is one draw of the simulator's stops (above). Outside CI, the controller's power deck runs through at ss_cold (3.42 uW); the whole power bench was not run again at ss_cold or ff_hot, nor mean_g8. The overload and settle2 benches were not run again.
+
+| Row | ss_hot_low | ff_hot_low | ff_cold | ss_cold_fastpass | ff_hot_slowpass |
+|---|---|---|---|---|---|
+| pm_ota1 (deg) | 72.5 | 62.6 | 64.7 | 67.3 | 72.2 |
+| pm_ota1_cm (deg) | 62.3 | 55.8 | 63.3 | 60.6 | 63.6 |
+| pm_ota2 (deg) | 77.8 | 76.6 | 86.3 | 80.9 | 82.8 |
+| quant_margin (ns) | 73.7 | 75.4 | 76.4 | 72.9 | 76.2 |
+| rc_tune_low / rc_tune_high (%) | -36.4 / 27.3 | -36.4 / 27.3 | -36.4 / 27.3 | -36.4 / 27.3 | -36.4 / 27.3 |
+| gain_error (%), integ1 extracted | 0.137 | 0.223 | 0.076 | 0.076 | 0.117 |
+| startup (cycles) | 68 | 60 | 62 | 67 | 62 |
+| mean_g1 (%), integ1 extracted | 0.0054 | 0.0043 | 0.0046 | 0.0046 | 0.0055 |
+
+The phase generator gives 0.56 ns of non-overlap and 0.38 ns of lag of ph1d and ph2d at ff_cold, against 0.5 and 0.3 ns in the timing budget.
+
+### Overload and gain changes
+
+
+`make overload` runs the modulator at G = 1 with 1.3 FS for 40 cycles and then back at 0.25 FS, and later changes the gain code from 0 to 7 at 18.75 mV through the board's 1 kOhm pins. At tt (`signoff sim signoff/modulator.toml overload --corner tt` on commit c2df458, schematic) the 63-bit triangular mean of the bitstream was back within 2% FS and stayed there 76 cycles after the input returned, of which 57 cycles are the filter's own delay, so the loop itself needs about 19 cycles. After the gain change it took 53 cycles, of which 50 are the filter's. During the overload x1 reached 0.98 V and x2 1.10 V differential, and OTA1's outputs sat at their rails. The run was not repeated at the other corners.
