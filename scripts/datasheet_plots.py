@@ -615,8 +615,7 @@ def plot_codes(path, trims):
     axes.set_xlabel("Tuning code t2 t1 t0 (C1 rises with the code)")
     axes.set_ylabel("SNDR at G = 1, -3 dBFS, bin 83 (dB)")
     axes.set_title("Production trim on the model: SNDR against tuning code at each corner\n"
-                   "stars mark the pick (middle of the best three adjacent captures); sndr_g1 is the worst of the "
-                   "bench's seeds and tones",
+                   "stars mark the pick, the middle of the best three adjacent captures",
                    fontsize=10)
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="lower center", fontsize=7)

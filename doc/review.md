@@ -33,6 +33,14 @@ Each finding of the design review is listed with what covers it now and its late
 | R27 | the .noise of integ1 in the model bench, the model's sndr_g1 at every corner | Not met yet. The first integrator's .noise at G = 1 is 173 / 157 / 183 nV/rtHz at its input pins (tt / ss_cold / ff_hot, model bench in CI's run of commit 4cbc567), of which the resistors give 126 at tt, and OTA1 alone is still 57 nV/rtHz against 45. sndr_g1 holds with 1.05 to 1.73 dB of margin. OTA1 is not redesigned yet. |
 | R28 | stab1 at the three corners in CI and at the five crossings (sweeps/crossings.toml) | Not met yet. cm_pm_deg is 56.5 at ff_hot (CI of commit 4cbc567) and 55.8 at ff_hot_low (crossings sweep of commit 70c8798), against the 60 degree budget and above the 55 degree limit. |
 | R29 | a closed-loop row on the extracted integ1 | No run covers it yet. stab1's figures are schematic. |
+| R30 | the production trim (Production test procedure, Trim) run on the model at every corner by the model bench, and the project row trim_pick | The trim captures a -3 dBFS tone at bin 83 at each code and keeps the middle code of the three adjacent codes whose SNDRs sum highest. Picks 5 / 2 / 5 (709 / 645 / 584 ns, tt / ss_cold / ff_hot), each within the codes whose four-seed mean lies within 0.5 dB of the best (trim_off_codes 0 / 0 / 0), and sndr_g1 is read there. doc/sndr_vs_code.png plots the SNDR against code at each corner. |
+| R31 | the project row model_states (mean512 at every corner), the one-off runs with C1 off by 20% in the design notes | @@R31@@ |
+| R32 | the spectrum tests (refusal of a record with fewer than half of the band's bins for noise, harmonic levels), make spectrum | @@R32@@ |
+| R33 | the procedure bench (`python3 benches/procedure.py`) and its tests | The settings table gives VREFP 0.70 V, VREFN 0.10 V, 2 uA at ibias and the 0.40 V input common mode, and the shorted reading is taken at 0.40 V. Each code is reported as G_k / G_1 beside the absolute gain with the tester's reading of the reference. In the worked example every step lies within 0.069% of the model's, and a reference reading 2 mV off moves every absolute gain by 0.33% and no step. |
+| R34 | the model bench at every corner | The resistors' share of the G = 1 density, solved from the G = 1 and G = 8 densities, is 126.46 / 116.86 / 131.84 nV/rtHz against 126.38 / 116.80 / 131.62 nV/rtHz from 16kTR, within 0.2%, against the 10% the bench allows. The unit tests show silent resistors read a share of zero and half the resistors' noise half the share. |
+| R35 | the model bench at every corner (seeds 1 to 4, bins 31, 83, 157, 233), the sweep of SNDR against R * C1 (doc/sndr_vs_rc.png) | Cs2 is two 43.8 fF units, so k = 16/7 at the nominal R * C1, and the bank spans the plateau of SNDR in k at every corner. sndr_g1 76.29 / 76.35 / 77.05 dB, worst at bin 83 (seeds 4, 1 and 3), sfdr_g1 78.55 / 78.76 / 80.22 dB, dr 90.95 / 91.41 / 90.50 dB. The margin of sndr_g1 is 0.29 dB at tt, and the sweep shows the worst of four seeds and four tones between 75.3 and 77.2 dB across the plateau, so the margin lies within the spread over seeds. The stretch row stays printed and missed with this analysis in the pending list. |
+| R36 to R41 | the I/Q pair, not built | The I/Q pair is not built yet and stands in the pending list (modulator_iq). No run covers these findings. |
+| R42 | tests of benches/spicerun.py on an interrupted figure and on errors written to stderr, the model bench at ff, 1.32 V, -40 C with fast passives | Figures come from stdout alone, failures are searched in both streams, and both are logged. `signoff sim sweeps/crossings.toml model --corner ff_cold` ran through: pick code 6 (613 ns), sndr_g1 77.06 dB, dr 92.32 dB, sfdr_g1 79.26 dB. |
 | S1 | logic bench with a DC reading | Readings with dc_read high at +0.25 FS and -0.5 FS at G = 1 (2560 of 4096 and 64 of 256) and at +0.5 FS and -0.25 FS at G = 8 (3073 of 4096 and 96 of 256), each within 1% FS of (1 + u) / 2 of the window and equal to the bench's own tally of dout: failures = 0. |
 | S2 | project row ota1_offset, 8 samples at every corner | worst sample 1.46 / 1.47 / 1.44 mV against 3 mV, on the extracted integ1 (two-core CI of commit 70c8798). With 8 samples this is not a 3-sigma bound. |
 | S3 | gain bench thresholds mirrored about differential zero for the reversed input | in the bench. gain_error as under R3. |
