@@ -637,12 +637,18 @@ def draw_spectrum(axes, record, tone, label, color):
     """One record's spectrum in dBFS, scaled as spectrum.plot scales it, so that a tone reads its level."""
     bits = spectrum.check_record(record)
     count = bits.size
-    result = spectrum.analyse(bits, FS, BAND, tone_bin=tone)
+    # A record too short for an SNDR, such as the transistor spectrum's, is labelled with its third harmonic.
+    try:
+        result = spectrum.analyse(bits, FS, BAND, tone_bin=tone)
+        figure = f"SNDR {result['sndr_db']:.1f} dB"
+    except spectrum.TooFewNoiseBins:
+        result = spectrum.harmonic(bits, 3, FS, BAND, tone_bin=tone)
+        figure = f"third harmonic {result['dbc']:.1f} dBc"
     bandwidth = spectrum.noise_bandwidth(count)
     power = spectrum.power_spectrum(bits) * bandwidth / spectrum.FULL_SCALE_POWER
     frequency = np.arange(power.size) * FS / count
     axes.semilogx(frequency[1:], 10 * np.log10(np.maximum(power[1:], 1e-25)), color=color, linewidth=0.6,
-                  label=f"{label}: SNDR {result['sndr_db']:.1f} dB, {count} samples, NBW {bandwidth * FS / count:.0f} Hz")
+                  label=f"{label}: {figure}, {count} samples, NBW {bandwidth * FS / count:.0f} Hz")
     return result
 
 
@@ -941,7 +947,10 @@ def plots(arguments):
     if transistor is not None:
         both = plot_spectra(out / "spectrum_model_transistor.png", record, model_run, arguments.model_run,
                             transistor, arguments.transistor_run)
-        print(f"spectrum_transistor_sndr_db = {both[1]['sndr_db']:.2f}")
+        if "sndr_db" in both[1]:
+            print(f"spectrum_transistor_sndr_db = {both[1]['sndr_db']:.2f}")
+        else:
+            print(f"spectrum_transistor_harmonic3_dbc = {both[1]['dbc']:.2f}")
     else:
         print("no transistor run given, so no spectrum_model_transistor.png")
 

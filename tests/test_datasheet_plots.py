@@ -219,6 +219,18 @@ def test_plots_are_written_small(runs, capsys):
         assert path.stat().st_size < 80_000
 
 
+def test_short_transistor_record_is_labelled_with_its_third_harmonic(runs, capsys):
+    # the transistor spectrum's own length: 4096 samples with the tone at bin 5 leave too few bins for an SNDR
+    arguments, out, transistor, _ = runs
+    record = transistor / "spec/spectrum/tt/spectrum_bits.txt"
+    record.write_text("\n".join(map(str, bit_record(4096, 5, -3))) + "\n")
+    assert plots.main(arguments + ["--transistor-run", str(transistor)]) == 0
+    printed = capsys.readouterr().out
+    assert "spectrum_transistor_harmonic3_dbc = " in printed
+    assert "spectrum_transistor_sndr_db" not in printed
+    assert png_size(out / "spectrum_model_transistor.png") == (800, 450)
+
+
 def test_record_that_disagrees_with_its_log_fails(runs):
     arguments, out, _, sndr = runs
     log = Path(arguments[arguments.index("--model-run") + 1]) / "spec/model/tt/command.log"

@@ -128,6 +128,7 @@ The matched groups of the drawn integ1 are these.
 - **OTA1's offset fit had the x1 / a0 term with the wrong sign.** In the model OTA1 balances at node + offset1 = x1 / a0, and the fit subtracted x1 / a0 where it must add it. About 0.06% of the offset. Fixed.
 - **A figure split by stderr at ff, 1.32 V, -40 C (R42).** benches/spicerun.py and the model's runs merged ngspice's stderr into stdout, and at that crossing gmin-stepping notes on stderr landed inside a printed trim figure, so the model bench failed. Figures now come from stdout alone, failures are searched in both streams, both are logged, and a test feeds an interrupted figure. `signoff sim sweeps/crossings.toml model --corner ff_cold` then ran through: R * C1 from 337 to 659 ns over the codes, pick code 6 (613 ns), sndr_g1 77.06 dB, dr 92.32 dB, sfdr_g1 79.26 dB.
 - **Model records at twice the CPU they need.** The model bench held its input over an eighth of a period, and the input's events took about 60% of a record's 5.6 s. The input is now held over half a period. The hold's images lie at multiples of 2 fs about the tone, and sampling at fs folds them onto the tone itself, so nothing lands elsewhere in band. At tt, code 4 and bin 83, seeds 1 to 6 gave 76.90, 77.75, 76.49, 77.65, 77.62 and 77.72 dB with the old hold and 76.69, 76.86, 77.41, 77.62, 76.99 and 77.28 dB with the new one, at 2.5 to 3.2 s a record. The two sets differ by no more than the seeds do, since the loop's trajectory changes with any change.
+- **A transistor SNDR that said nothing (R32).** The 4096-sample transistor record with its tone at bin 5 left 4 of the band's 16 bins for noise, and its SNDR read above its own SFDR. scripts/spectrum.py now refuses any record that leaves fewer than half of the band's bins for noise, and reads a harmonic's level in dBc, which needs no noise bins. `make spectrum` compares the record's third harmonic with the noiseless model's at the same tone, skip and length: -74.70 against -75.20 dBc on commit 4c94350, where the model alone moves from -80.53 to -73.72 dBc over 16 successive windows, so the record shows agreement to within what its length allows and no more. The datasheet plot of both spectra labels a record this short with its third harmonic instead of an SNDR.
 - **Overload and swings at the new point.** `make overload` at tt on the circuit with the 43.8 fF Cs2 units: after 1.3 FS for 40 cycles the 63-bit triangular mean was back within 2% FS and stayed there 78 cycles after the input returned, of which 57 are the filter's own delay, and after the gain change from code 0 to 7 it took 53 cycles (50 the filter's). During the overload x1 reached 1.05 V and x2 1.08 V differential. In the model bench at ss_cold (1.08 V) at the picked code, x1 peaks at 0.207 V and x2 at 0.090 V per side, and over ss_cold's eight codes in the sweep of SNDR against R * C1 at most 0.26 and 0.14 V, against 0.3 and 0.2 V.
 
 ## Records of earlier runs
