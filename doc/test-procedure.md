@@ -34,13 +34,15 @@ The tone's third harmonic (24.3 kHz) falls in band at this frequency. The loop's
 
 The model bench (`signoff sim signoff/modulator.toml model --corner C`) runs exactly this at each corner, with one noise seed standing for the tester's capture, and prints the pick. It also runs four more seeds at every code (seeds 1 to 4, where the tester's capture is seed 5), and its trim_pick row requires that the pick lie within one code of a code whose mean SNDR over those seeds is within 0.5 dB of the best mean. sndr_g1 is then read at the picked code as the worst of four seeds and four tones.
 
-**Placeholder, to be filled from CI's model bench runs at tt, ss_cold and ff_hot** (trim_tau_ns_code0 to 7, trim_sndr_db_code0 to 7, trim_code, trim_best_code and sndr_db of each corner's command.log):
+In CI's run of commit 7d60fbf (`signoff run signoff/modulator.toml`, model bench at each corner, integ1 extracted, the other blocks from their schematics, the .noise estimate as the noise) the trim went as follows.
 
 | Corner | R * C1 at codes 0 to 7 (ns) | Capture SNDR at codes 0 to 7 (dB) | Pick | Best mean code | sndr_g1 at the pick (dB) |
 |---|---|---|---|---|---|
-| tt | | | | | |
-| ss_cold | | | | | |
-| ff_hot | | | | | |
+| tt | 423, 480, 537, 595, 652, 709, 766, 824 | 73.31, 76.67, 77.12, 77.43, 77.36, 77.21, 78.20, 77.36 | 5 | 3 | 76.29 |
+| ss_cold | 506, 575, 645, 714, 783, 852, 922, 991 | 75.70, 78.63, 77.97, 77.74, 77.20, 76.64, 77.83, 77.13 | 2 | 2 | 76.35 |
+| ff_hot | 350, 397, 444, 491, 538, 584, 631, 678 | 69.87, 71.36, 72.82, 76.02, 76.61, 77.53, 77.29, 76.47 | 5 | 7 | 77.05 |
+
+At tt the single best capture is code 6 (78.20 dB), and the windows of codes 4 to 6 and of 5 to 7 sum to the same 232.77 dB at the printed precision. The bench, which works on the unrounded figures, picked code 5. At every corner the pick lies among the codes whose four-seed mean is within 0.5 dB of the best.
 
 ## Taking a reading
 
