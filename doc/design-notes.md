@@ -122,7 +122,7 @@ The matched groups of the drawn integ1 are these.
 ## Loop placement, the trim and the SNDR row
 
 - **The loop on the edge of a cliff in k (R35).** With b = 2/7 and c = 1/7 the loop sat at k = c / (a1 b) = 2 at R * C1 = 625 ns, and the trim picked the code nearest 625 ns. We swept R * C1 in the model with each corner's block parameters, seeds 1 to 4 and bin 83 (runs outside CI, with the parameters of commit 713dbe2's model bench). The worst over the seeds fell from 76.5 to 77.2 dB on the plateau to 75.3 to 75.6 dB at 580 ns (k = 1.86) and about 72 dB at k = 1.55, and stayed flat up to about k = 2.9, then fell again slowly (75.0 dB at tt at k = 3.5). At ff_hot the bank tops out at 678 ns, k = 2.17, so most of its codes lay on the cliff. Fix: Cs2 became two 43.8 fF units (b = 1/4), which puts k at 16/7 at the nominal R * C1 and moves the plateau down in R * C1 by 12.5%, so the bank now spans it at every corner (ff_hot's codes 4 to 7 give k of 1.97 to 2.48, ss_cold's codes 0 to 5 give 1.85 to 3.12). Only the ratio Cd2 / Cs2 sets k, and a smaller Cs2 also unloads x1, so Cd2 and Ci2 stayed as they were.
-- **sndr_g1 read at one seed.** At one code and tone the SNDR of a 65536-sample record spreads over about 2 dB with the noise seed, because the noise dithers the loop's own third harmonic of bin 83, which falls in band. sndr_g1, sfdr_g1 and dr are now the worst over seeds 1 to 4 (and over the four tones), each printed. The worst is 0.3 to 1 dB below the one-seed figure, which leaves sndr_g1 0.29 dB of margin at tt, 0.35 dB at ss_cold and 1.05 dB at ff_hot. Between the codes the model sweep of SNDR against R * C1 dips to 75.75 dB at tt at 620 ns, so the row is met at the codes that the trim picks and not everywhere on the plateau. Lowering the noise gains little: with the noise density at 0.9 times the .noise estimate (b = 2/7, R * C1 of 650, 710 and 770 ns), the worst of four seeds at bin 83 rose by 0.1 to 0.9 dB at tt and ff_hot, and the noiseless loop itself gave only 77.6 to 79.7 dB there. The margin is not the 3 dB that the design review asks for, and OTA1's noise comes next.
+- **sndr_g1 read at one seed.** At one code and tone the SNDR of a 65536-sample record spreads over about 2 dB with the noise seed, because the noise dithers the loop's own third harmonic of bin 83, which falls in band. sndr_g1, sfdr_g1 and dr are now the worst over seeds 1 to 4 (and over the four tones), each printed. The worst is 0.3 to 1 dB below the one-seed figure, which leaves sndr_g1 0.29 dB of margin at tt, 0.35 dB at ss_cold and 1.05 dB at ff_hot. In the sweep of SNDR against R * C1 that `make datasheet-plots` made (doc/sndr_vs_rc.png), the worst of four seeds and four tones lies between 75.3 and 77.2 dB across the plateau, and below 76 dB at several points at tt and ff_hot, so the row is met at the codes that the trim picks and not everywhere on the plateau. Lowering the noise gains little: with the noise density at 0.9 times the .noise estimate (b = 2/7, R * C1 of 650, 710 and 770 ns), the worst of four seeds at bin 83 rose by 0.1 to 0.9 dB at tt and ff_hot, and the noiseless loop itself gave only 77.6 to 79.7 dB there. The margin is not the 3 dB that the design review asks for, and OTA1's noise comes next.
 - **The first trim rule picked an end code.** The first version of the trim averaged each code's capture with its neighbours', over two codes at the ends of the bank. At tt it picked code 7 on the strength of a 78.2 dB capture at code 6 and 77.4 dB at code 7, two codes from the nearest code whose four-seed mean lay within 0.5 dB of the best (trim_off_codes = 2). Fix: the trim takes the middle code of the three adjacent codes whose captures sum highest, so an end code is never picked on two captures. On the same captures it picks code 5, and on six tester seeds of an earlier sweep it never landed more than one code from the best.
 - **The resistor-noise check could pass silent resistors (R34).** It compared the G = 1 density with 0.95 times the resistors' own 16kTR, and at ff_hot OTA1's share alone exceeds that. The bench now solves the G = 1 and G = 8 densities for the two shares, with the resistors at 8kTR (G + 1) / G^2 and OTA1 at e^2 (1 + 1/G)^2 referred to the input, and requires the resistors' share within 10% of 16kTR in power. It reads 126.46 against 126.38 nV/rtHz at tt, 116.86 against 116.80 at ss_cold and 131.84 against 131.62 at ff_hot.
 - **OTA1's offset fit had the x1 / a0 term with the wrong sign.** In the model OTA1 balances at node + offset1 = x1 / a0, and the fit subtracted x1 / a0 where it must add it. About 0.06% of the offset. Fixed.
