@@ -33,7 +33,7 @@ The tuning bank holds C1 (2.60 pF) at the nominal code 4 and steps by C1/11, fro
 
 integ1 (OTA1, the resistor bank and both tuning banks) is drawn, and the benches that instantiate it simulate its Magic-extracted netlist with the rest of the modulator as schematic. stab1 and cbank build their circuits from integ1's schematic pieces, so pm_ota1, pm_ota1_cm and the tuning rows are schematic figures, as are the rows of the other blocks. The model rows come from the real-number model, whose parameters the model bench takes from block runs of the same cells at the same corner, and whose noise is an estimate from .noise. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives). signoff labels the modulator's extracted rows 'met on the schematic', because its other cells are not drawn.
 
-The figures below are from `make signoff` in the `.ci/run` of commit 7d60fbf on a clean clone with shared/ beside it, an empty HOME and CI=true, on all eight cores of this machine (2074 s, 34.6 minutes, exit 0, with the transistor spectrum run on one of the cores throughout). Both verdicts are SIGNOFF PASS: integ1 (DRC, LVS, extraction, its gain row and its layout fault) and the modulator, with all 22 of its items met and the three faults caught: OTA1's small Miller capacitor by pm_ota1 (-2.4 to 1.1 deg), its small input pair by sndr_g1 at every corner (73.11 to 74.35 dB), and the controller's window one clock long by the logic bench (13 failures). The stretch row sfdr_g1 is printed and missed, which gates nothing. Mismatch rows use 8 fixed seeds.
+The figures below are from `make signoff` in the `.ci/run` of commit 7d60fbf on a clean clone with shared/ beside it, an empty HOME and CI=true, on all eight cores of this machine (2074 s, 34.6 minutes, exit 0, with the transistor spectrum run on one of the cores throughout). Both verdicts are SIGNOFF PASS: integ1 (DRC, LVS, extraction, its gain row and its layout fault) and the modulator, with all 22 of its items met and the three faults caught: OTA1's small Miller capacitor by pm_ota1 (-2.4 to 1.1 deg), its small input pair by sndr_g1 at every corner (73.11 to 74.35 dB), and the controller's window one clock long by the logic bench (13 failures). The stretch row sfdr_g1 is printed and missed, which gates nothing. Mismatch rows use 8 fixed seeds. `taskset -c 0,1 bash .ci/run` on a clean clone of commit aa8e06e (which differs from 7d60fbf only in doc/, signoff/pending and the plot script) took 6427 s (107.1 minutes) and exited 0, with the same verdicts and every figure the same. That is under CI's 120 minutes on two cores and over the 90 minutes set for it. The modulator's rows took 5567 s of it and its faults 808 s, where the model bench at three corners with its trim and four seeds, and the fault that reruns it, add about 11 minutes against commit 4cbc567's 96.8.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|

@@ -28,7 +28,7 @@ Each finding of the design review is listed with what covers it now and its late
 | R22 | quant margin_ns to the fall of ph1, q as it reaches integ2 | as R2 |
 | R23 | model bench | Every record is 65536 samples, at four tones. |
 | R24 | every modulator bench at its corners in CI, mean512 at the five crossings (sweeps/crossings.toml), the attempts in the design notes | Met by runs, cause not found. With one setting (reltol 1e-4, trtol 56, xtrtol 56 in testmode, no maximum step, the board's breakpoint trains with 0.25 ns where the latch regenerates, and the DAC cell's reference decoupling) every modulator deck of CI ran through at its corners in the two-core CI of commit 70c8798, and mean512 at the five crossings in the sweep of commit 70c8798 (SIGNOFF PASS, 1787 s): ss_hot_low 0.0054%, ff_hot_low 0.0043%, ff_cold 0.0046%, ss_cold_fastpass 0.0046%, ff_hot_slowpass 0.0055%. A run repeats to the picosecond, so each deck is one draw: without the 0.25 ns breakpoints mean_g8 stopped at tt, and with a 2 ns maximum step testmode stopped at ff_hot (design notes). The controller's power deck now runs through at ss_cold with a 2 ns cap and KLU. |
-| R25 | .ci/run pinned to two cores on a clean clone, rusage on mean_g8 at tt | Met. `taskset -c 0,1 bash .ci/run` on a clean clone of commit 70c8798 took 83.7 minutes (5023 s, exit 0), its first 43 minutes beside other simulations on the other six cores, the crossings sweep among them; on all eight cores it took 22.5 minutes (1349 s) with the same verdicts and figures. With the model, the controller's benches and two more faults, the two-core run of commit 4cbc567 took 96.8 minutes (5805 s, exit 0), under the 120-minute limit and over the 90 minutes asked of this fix. On all eight cores commit 604d2b6 took 33.8 minutes (2028 s, exit 0, the spectrum run sharing a core for 11 minutes) and commit 8d4a03e 26.7 minutes (1601 s, exit 0, nothing else running), with the same figures. The cost a cycle is still over its budget (R12). |
+| R25 | .ci/run pinned to two cores on a clean clone, rusage on mean_g8 at tt | Met at commit 70c8798 and missed since the model benches came. `taskset -c 0,1 bash .ci/run` on a clean clone of commit 70c8798 took 83.7 minutes (5023 s, exit 0), its first 43 minutes beside other simulations on the other six cores, the crossings sweep among them; on all eight cores it took 22.5 minutes (1349 s) with the same verdicts and figures. With the model, the controller's benches and two more faults, the two-core run of commit 4cbc567 took 96.8 minutes (5805 s, exit 0), under the 120-minute limit and over the 90 minutes asked of this fix. On all eight cores commit 604d2b6 took 33.8 minutes (2028 s, exit 0, the spectrum run sharing a core for 11 minutes) and commit 8d4a03e 26.7 minutes (1601 s, exit 0, nothing else running), with the same figures. The cost a cycle is still over its budget (R12). With the trim on the model, four seeds and the model_states row, `taskset -c 0,1 bash .ci/run` on a clean clone of commit aa8e06e took 107.1 minutes (6427 s, exit 0), and `.ci/run` on all eight cores of commit 7d60fbf 34.6 minutes (2074 s, exit 0, the transistor spectrum on one core throughout), with the same figures: under 120 minutes on two cores, over the 90 minutes asked. |
 | R26 | reading | signoff/ holds only the modulator and integ1 configurations, which CI runs; the crossings, overload and settle2 live in sweeps/crossings.toml with make targets. overload and settle2 are no longer listed in signoff/modulator.toml. |
 | R27 | the .noise of integ1 in the model bench, the model's sndr_g1 at every corner | Not met yet. The first integrator's .noise at G = 1 is 173 / 157 / 183 nV/rtHz at its input pins (tt / ss_cold / ff_hot, model bench in CI's run of commit 7d60fbf), of which the resistors give 126.5 / 116.9 / 131.8 nV/rtHz as solved from both densities, and OTA1 alone is still 57 nV/rtHz against 45. sndr_g1 holds with 0.29 to 1.05 dB of margin. OTA1 is not redesigned yet. |
 | R28 | stab1 at the three corners in CI and at the five crossings (sweeps/crossings.toml) | Not met yet. cm_pm_deg is 56.6 at ff_hot (CI of commit 7d60fbf) and was 55.8 at ff_hot_low (crossings sweep of commit 70c8798), against the 60 degree budget and above the 55 degree limit. |
