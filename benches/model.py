@@ -25,7 +25,6 @@ from spicerun import ROOT, SimulationError, compose, need, read_figures, run, wr
 PERIOD = 156.25e-9
 FS = 1 / PERIOD
 VREF = 0.6
-A1 = 0.25
 SAMPLES = 65536
 SKIP = 256
 # Tones at -3 dBFS, spread over the band, each a prime bin of 65536 samples; bin 83 puts its third
