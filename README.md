@@ -62,7 +62,9 @@ The figures below are from `make signoff` in the `.ci/run` of commit 7d60fbf on 
 
 sndr_g1 holds with 0.29 dB of margin at tt, 0.35 dB at ss_cold and 1.05 dB at ff_hot, and every corner's worst is bin 83 (8.1 kHz), whose third harmonic falls in band. That margin lies inside the spread over seeds: at one code and tone the SNDR of a record moves by about 2 dB with the noise seed, and the model's sweep of SNDR against R * C1 puts the worst of four seeds and four tones anywhere from 75.3 to 77.2 dB across the plateau of k. The row is met at the codes that the trim picks, but not with the 3 dB that the design review asks for, and OTA1's noise (57 nV/rtHz against its 45 nV/rtHz budget) is the next lever. dr holds with 4.5 to 5.4 dB. The flow's count of violations leaves out the 13 chip-level density and coverage markers of the flow's own DRC, which the stock fill cannot meet on a 138 um block (design notes).
 
-signoff/pending lists every row that is not met and every part of the plan not built yet, with its reason: the cost a cycle of the whole modulator against its budget, the SFDR stretch row, the drawings of integ2, the quantizer and the DAC, and the I/Q pair.
+The whole modulator's cost a cycle, measured with ngspice's rusage on a copy of CI's mean_g8 deck at tt shortened to 64 cycles, is 25503 timepoints and 87204 Newton iterations on the circuit of commit 4c94350, against 25444 and 86974 on that of commit 70c8798 (125.6 s of CPU then, run alone). The new run took 164 s of CPU beside CI's two-core run, so its seconds run high, and it was not repeated alone. The budget is 1.4 s a cycle.
+
+signoff/pending lists every row that is not met and every part of the plan not built yet, with its reason: the cost a cycle of the whole modulator against its budget, CI's time on two cores against the plan's 90 minutes, the SFDR stretch row, the drawings of integ2, the quantizer and the DAC, and the I/Q pair.
 
 ## The model and its trim
 
