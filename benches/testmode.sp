@@ -84,7 +84,8 @@ let normal_mean = 2 * mean(normal_window) - 1
 echo "aborted_shifts = $&aborted_shifts"
 echo "normal_mean = $&normal_mean"
 if shifted = 13
-  let count_error_pct = 100 * abs(count - 128) / 256
+  * FS is a count equal to the window, 128 counts from mid-scale: one count is 0.78% FS
+  let count_error_pct = 100 * abs(count - 128) / 128
   echo "count = $&count"
   echo "count_error_pct = $&count_error_pct"
 else
