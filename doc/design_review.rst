@@ -465,3 +465,9 @@ Changes to the plan since the review
      - major
      - integ2, the sampling load of x1 in stab1, gain and model_integ1, the model, the procedure
      - every modulator bench, stab2 and the model bench at every corner
+   * - C10
+     - testmode divided the shorted count's distance from mid-scale by the whole window, printing half
+       its % FS; one count is 0.78% FS.
+     - major
+     - testmode
+     - tests/test_testmode_count.py; testmode at every corner

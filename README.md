@@ -46,7 +46,7 @@ The figures below are from `make signoff` in the `.ci/run` of commit 7d60fbf on 
 | function_tt: mean at G = 8, 0.25 FS, 512 cycles | 2% FS | 0.067% | | | integ1 extracted |
 | model_agreement: model against transistors on the same 512 decisions | 1% FS | 0 | 0 | 0.39% | model, integ1 extracted |
 | model_states (project row): x1 and x2 at the sample instants, rms and peak, model against transistors | 16% | 10.29% | 7.44% | 13.82% | model, integ1 extracted |
-| test_count: 256-cycle shorted count | 1% FS | 0.39% (127) | 0 (128) | 0 (128) | integ1 extracted, controller in d_cosim |
+| test_count: 256-cycle shorted count, one count 0.78% FS | 1% FS | 0.78% (127) | 0 (128) | 0 (128) | integ1 extracted, controller in d_cosim; tt from `signoff sim signoff/modulator.toml testmode --corner tt` on commit 53b23d9 |
 | power_g8: modulator + controller held in reset | 120 uW | 75.7 (70.39 + 5.33) uW | | | integ1 extracted |
 | startup | 100 cycles | 63 | 71 | 62 | integ1 extracted |
 | pm_ota1 | 55 deg | 70.1 | 73.0 | 62.9 | schematic |

@@ -61,7 +61,7 @@ Every figure is from CI's `signoff run` of commit 7d60fbf unless another run is 
 | Bitstream mean error | G = 8, 0.25 FS, 512 cycles | at most 2% FS | 0.067% | | | integ1 extracted |
 | Model against transistors | mean of the same 512 decisions | at most 1% FS | 0 | 0 | 0.39% | model and integ1 extracted |
 | Model against transistors | x1 and x2 at the sample instants, rms and peak, largest gap | 16% (project) | 10.3% | 7.4% | 13.8% | model and integ1 extracted |
-| Shorted test count | 256 clocks, from mid-scale | at most 1% FS | 0.39% (127) | 0 (128) | 0 (128) | integ1 extracted, controller in d_cosim |
+| Shorted test count | 256 clocks, from mid-scale, one count 0.78% FS | at most 1% FS | 0.78% (127) | 0 (128) | 0 (128) | integ1 extracted, controller in d_cosim; tt from `signoff sim signoff/modulator.toml testmode --corner tt` on commit 53b23d9 |
 | Supply power | G = 8, controller held in reset | at most 120 uW | 75.7 uW | | | integ1 extracted |
 | Start-up | supply ramp to settled output common modes | at most 100 cycles | 63 | 71 | 62 | integ1 extracted |
 | OTA1 phase margin | loaded loop, worst code | at least 55 deg | 70.1 deg | 73.0 deg | 62.9 deg | schematic |
