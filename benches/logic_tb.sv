@@ -185,7 +185,8 @@ module logic_tb;
     task automatic check_test(input string name, input bit shorted, input int window, input real input_fs);
         int end_of_count;
         end_of_count = FirstActiveEdge + SettleEdges + window - 1;
-        check_within({name, ".count"}, count, (1.0 + input_fs) / 2.0 * window, 0.01 * window);
+        // 1% FS: full scale lies half the window from mid-scale
+        check_within({name, ".count"}, count, (1.0 + input_fs) / 2.0 * window, 0.01 * window / 2.0);
         check_equal({name, ".window"}, count, reference_count(window));
         check_equal({name, ".valid_rise"}, valid_rise, end_of_count);
         check_equal({name, ".valid_length"}, valid_strobes, CountBits);

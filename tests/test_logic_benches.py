@@ -13,7 +13,7 @@ import logic  # noqa: E402
 import reset  # noqa: E402
 
 FINISH = "benches/logic_tb.sv:261: $finish called at 2832343750000 (1fs)"
-PASS = "check short256.count: pass (got 128, expected 128 +- 2.56)"
+PASS = "check short256.count: pass (got 128, expected 128 +- 1.28)"
 FAIL = "check short256.window: FAIL (got 129, expected 128)"
 
 # iverilog writes an empty image; vvp prints FAKE_OUT and exits with FAKE_RC

@@ -114,7 +114,7 @@ The matched groups of the drawn integ1 are these.
 - **mean512's command read its own figure as a failure.** The first version of benches/spicerun.py failed any log line that held the word "error", and the transistor deck prints error_pct, so three 18-minute runs ended after the transistors with a failure. The pattern now matches "error" only as a whole word. Their figures (0.0051, 0.0055 and 0.0044%) were the same as in CI's deck runs of commit 70c8798, which suggests that the composed deck follows the same trajectory as the deck signoff wrote. A second try then stopped on the meas line of the new pins_v figure, which ngspice prints with its from and to, so the deck now echoes it.
 - **A short input pair that broke the drawn OTA instead of only adding noise.** The first try at the model fault shortened the pair to 0.3 um in layout/ota1.py alone. The gate stubs sit 1.34 um into each device, which is the middle of a 2 um gate and lands on a drain strip at 0.3 um, so the extracted OTA had shorted nodes and the integrator did not integrate (a gain of 0.002 at 10 kHz). The fault now moves the stubs to the new gate centre. At 0.3 um with all eight fingers the noise rose from 173 to 253 nV/rtHz and sndr_g1 still read 76.23 dB at tt, so the fault also halves the fingers (two a side), which gives 74.52 dB and a dynamic range of 84.3 dB.
 - **Model gap at the edge of a bit.** With the pins' input taken from the log at seven digits (0.1499378 V), the model's 512-bit mean at tt was 0.2539 against the transistors' 0.25, a gap of one bit (0.39%). With the six digits that the deck echoes (0.149938 V) it was 0.25, a gap of 0. A second-order loop's count over a fixed window moves by a bit for such small changes of input or start, so model_gap_pct reads 0 or 0.39% and the 1% limit holds either way.
-- **The shorted count read in half its % FS.** FS is a test count equal to its window, which over 256 cycles lies 128 counts from mid-scale, so one count is 0.78% FS. testmode divided the count's distance from mid-scale by the whole window, and printed 0.39% for the count of 127 at tt and 0.78% for 126 or 130, which lie 1.56% FS out and miss the 1% limit: the row could not see a miss of up to twice its limit. The deck now divides by 128. tests/test_testmode_count.py runs the deck's own line in ngspice on known counts (127 and 129 give 0.78125%, 126 and 130 give 1.5625% and fail the row's limit); on the old line 8 of its 14 cases failed, which is the run that shows the figure can fail. `signoff sim signoff/modulator.toml testmode --corner tt` on commit 53b23d9 reads count 127 and 0.78125% FS. The counts of CI's run of commit 7d60fbf, 128 at ss_cold and ff_hot, read 0 either way. The row holds with less than one count of margin at tt.
+- **The shorted count read in half its % FS.** FS is a test count equal to its window, which over 256 cycles lies 128 counts from mid-scale, so one count is 0.78% FS. testmode divided the count's distance from mid-scale by the whole window, and printed 0.39% for the count of 127 at tt and 0.78% for 126 or 130, which lie 1.56% FS out and miss the 1% limit: the row could not see a miss of up to twice its limit. The deck now divides by 128. tests/test_testmode_count.py runs the deck's own line in ngspice on known counts (127 and 129 give 0.78125%, 126 and 130 give 1.5625% and fail the row's limit); on the old line 8 of its 14 cases failed, which is the run that shows the figure can fail. `signoff sim signoff/modulator.toml testmode --corner tt` on commit 53b23d9 reads count 127 and 0.78125% FS. The counts of CI's run of commit 7d60fbf, 128 at ss_cold and ff_hot, read 0 either way. The row holds with less than one count of margin at tt. The logic bench held each count to 1% of its window, which is 2% FS, by the same slip; it now allows 0.5% of the window (1.28 counts of 256, 20.48 of 4096). In `signoff sim signoff/modulator.toml logic --corner tt` every count stays inside (the re-entered shorted count is 127, the rest exact), with 0 failures, and the controller's window one clock long still gives 13.
 - **Density markers in the controller's flow.** The flow's own KLayout check reports 13 markers on the routed controller, all of them global density and 800 um coverage rules (Activ, GatPoly, Metal1 to Metal5 at 11 to 24% against 15 to 35%). Those rules are judged on the whole chip after fill, and the stock fill cannot reach them on a 138 um block, so the flow bench prints them as drc_density_markers and counts every other rule in violations.
 - **Icarus and $isunknown.** Icarus 13 returns 1 from `$isunknown` on a concatenation even when every bit is known, so the reset and logic benches test for unknowns with a reduction XOR.
 - **Transistor spectrum at the wrong amplitude.** The first spectrum deck drove 0.15 V a side, 0.3 V differential peak, which is -6 dBFS and not the -3 dBFS asked for, because half of full scale was taken for -3 dB. The run was stopped after 55 minutes and started again with 0.2123 V a side (0.4247 V, -3.0 dBFS, which the record reads back as -3.00 dBFS).
