@@ -471,3 +471,9 @@ Changes to the plan since the review
      - major
      - testmode
      - tests/test_testmode_count.py; testmode at every corner
+   * - C11
+     - The datasheet had ibias's current into the pin and dout's delay from the DAC edge; the procedure
+       drove a shorted reading from two sources the short cannot hold together.
+     - minor
+     - datasheet, test procedure, inshort comment
+     - no run; documents only

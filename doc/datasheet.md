@@ -14,12 +14,12 @@ The figures below come from three kinds of run, and each says which:
 |---|---|---|
 | inp, inn | analog in | Differential input, common mode 0.40 V. Full scale is 0.6 V / G differential peak |
 | vrefp, vrefn | analog in | References, 0.70 V and 0.10 V. Full scale is VREFP - VREFN |
-| ibias | analog in | Bias current, 2 uA into the pin |
+| ibias | analog in | Bias current, 2 uA drawn from the pin to ground |
 | clk | in | Sampling clock, 6.4 MHz, from 0 to VDD |
 | g2 g1 g0 | in | Gain code, G = code + 1 |
 | t2 t1 t0 | in | R * C1 tuning code, 4 nominal, set by the production trim (Production test and trim) |
 | short | in | Shorts the inputs through a transmission gate (driven by the test controller) |
-| dout | out | Bitstream, 1 for a positive decision. It changes 2 to 4 ns after clk falls and is read at the rising edge of clk |
+| dout | out | Bitstream, 1 for a positive decision. It changes shortly after clk falls and is read at the rising edge of clk |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 The test controller (rtl/testctl.sv) sits beside the modulator.

@@ -53,7 +53,7 @@ The gain and offset readings go through the test controller. The tester sets the
 | g2 g1 g0 | the code under test |
 | dc_read | low for a shorted reading, high for a reading at the tester's input |
 | win256 | low, for the 4096-cycle window |
-| inp, inn | the tester's DC input about the 0.40 V common mode, or both at 0.40 V for a shorted reading |
+| inp, inn | the tester's DC input about the 0.40 V common mode, or, for a shorted reading, both pins driven from one 0.40 V source: the short cannot hold two sources together, and any difference between them reads as OTA1's offset |
 
 Two clocks after test_en rises the controller leaves reset. It shorts the inputs unless dc_read is high, lets the loop settle for 64 clocks, counts the ones of dout over 4096 clocks and shifts the 13-bit count out on sdo, MSB first, while sdo_valid is high for 13 clocks. done then rises and stays high. The tester reads sdo at the falling edge of clk while sdo_valid is high, and drops test_en, which resets the controller and releases the short at once. A reading takes 4175 clocks (0.65 ms). The 256-cycle window (win256 high) is 16 times coarser, and we use it only as a quick go/no-go count of the shorted inputs.
 
@@ -63,7 +63,7 @@ Three readings are taken at every code k, 24 in all, which take about 16 ms.
 
 | Reading | dc_read | Input at the pins (differential) | At code 0 | At code 7 |
 |---|---|---|---|---|
-| Shorted | low | 0 V (both pins at 0.40 V, shorted inside) | 0 | 0 |
+| Shorted | low | 0 V (both pins driven from one 0.40 V source, and shorted inside) | 0 | 0 |
 | Plus | high | +0.3 V / (k + 1), half of the code's full scale | +300 mV | +37.5 mV |
 | Minus | high | -0.3 V / (k + 1) | -300 mV | -37.5 mV |
 
