@@ -33,11 +33,12 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 ## Layout of integ1
 
 - **Via stacks under minimum metal area.** The kit's via stack leaves pads of 0.29 x 0.2 um on the metals it passes through, below the minimum area of every metal (Metal1 0.09 um2, Metal2 to Metal4 0.144 um2), and DRC gave M1.d to M4.d. Every block draws a 0.4 to 0.5 um square on each such metal where no wire already covers the stack.
-- **A top plate cannot leave the tuning array within a tight pitch.** TopMetal1 needs 1.64 um of space, and a TopVia1 needs 0.42 um of TopMetal1 round it, so a tab from a plate down to a Metal5 island needs 15.95 um to the facing plate. The rows of the tuning array are paired so that both rows of a pair bring their tabs into one shared 16.05 um gap, at different x. The other gaps stay at 14.26 um, and the rows stay symmetric about the centre.
+- **A top plate cannot leave the tuning array within a tight pitch.** TopMetal1 needs 1.64 um of space, and a TopVia1 needs 0.42 um of TopMetal1 round it, so a tab from a plate down to a Metal5 island needs 15.95 um to the facing plate. The rows of the tuning array are paired so that both rows of a pair bring their tabs into one shared 16.05 um gap, at different x. The other gaps stay at the 14.32 um pitch that Metal5 sets (below), and the rows stay symmetric about the centre.
+- **Metal5 plates of the tuning array closer than M5.f allows.** Each cmim's Metal5 plate is 13.72 um wide, and beside a line wider than 10 um over a run of more than 10 um Metal5 must keep 0.6 um (M5.f). A pitch of 14.26 um, taken from the TopMetal1 space alone, left 0.54 um between neighbouring plates, 53 places in all. signoff's DRC, which runs the kit's deck, passes both pitches, so the space was measured with KLayout's own space check on the drawn GDS (projection, run over 10 um, beside the part of Metal5 that a 5 um shrink and grow keeps), run by hand and not committed: 53 pairs at 0.54 um before, none after. The columns and the tight rows now sit at 14.32 um, which leaves TopMetal1 1.72 um apart; integ1 grows to 351.9 x 276.2 um, and Magic's x1p-x1n capacitance goes from 137.7 to 133.9 fF.
 - **Switch-row taps on top of each other in the resistor bank.** The positive row table was counted from the second gap, so its last tap fell in the centre gap, where its mirror image also went (CntB.a1, CntB.b, CntB.h1 and V1.a). Counting from the gap after the first unit leaves the centre gap empty.
 - **A second NMOS row of OTA1 reached vss only through the substrate.** LVS refused a device whose net joined the rest only through the substrate, because the row's ptap rail had no metal path to the vss rail. A Metal3 riser now joins both rails to the vss port.
 - **NBL.a at the ntap rows of OTA1.** The DRC deck derives nBuLay from every wide NWell, shrunk by 1.5 um and grown by 0.5 um, and a tap whose own nBuLay crossed that derived edge left a notch under 1 um. Every ntap row now sits at least 1.3 um inside its well.
-- **Outputs coupled through the tuning array.** In the checkerboard of the two banks, neighbouring bottom plates belong to x1p and x1n, and Magic extracts 101 fF between the two outputs, most of it plate to plate. Narrower Metal4 bottom-plate lines took it only to 93 fF, so they stayed at 0.5 um. gain_error on the extracted integ1 is 0.066% at tt, so the coupling was left as drawn.
+- **Outputs coupled through the tuning array.** In the checkerboard of the two banks, neighbouring bottom plates belong to x1p and x1n, and Magic extracts 133.9 fF between the two outputs (signoff's pex of integ1 as drawn now), most of it plate to plate. Narrower Metal4 bottom-plate lines took it down by only 8% when tried, so they stayed at 0.5 um. gain_error on the extracted integ1 alone is 0.064% at tt (`signoff sim signoff/integ1.toml gain --corner tt`, nominal devices), so the coupling was left as drawn.
 
 - **Extracted OTA1 at three times its schematic's device count.** Magic extracts every gate finger as a device of its own, so OTA1's 31 transistors came out as 106 devices, and a modulator cycle with the extracted integ1 took about 45% more CPU. The input pair, tail, output PMOS, cascodes and error pair now have fewer, wider fingers (the input pair as eight single-finger 20 um PCells in a row ABBABAAB), which leaves 48 devices. cm_pm_deg at ff_hot fell from 59.2 to 56.5 degrees on the schematic, about one degree each from the output PMOS and the tail.
 - **OTA1's common-mode loop out of range at ss_cold with 6 um load fingers.** In the kit's model the finger width changes a device's current, not only its parasitics. As two 6 um fingers, XMF3 and XMF4 copied XMNB's 4 um fingers with more current than the input pair gave each side at ss_cold (about 2.94 uA), so XMN3 and XMN4 turned off, d1 fell to 0.09 V and both outputs sat at vdd. XMF3 and XMF4 keep four 3 um fingers, which leaves XMN3 0.64 uA at ss_cold.
