@@ -58,7 +58,7 @@ The figures below are from `make signoff` in the `.ci/run` of commit 7d60fbf on 
 | quant_margin (project row): q settled ahead of the fall of ph1 | 4 ns | 75.5 ns | 72.9 ns | 76.2 ns | schematic |
 | logic_bench, reset_test | 0 | 0 failures, 0 unknown outputs | | | RTL and model |
 | flow_violations, flow_slack: the controller through the stock flow, slow and fast | 0, 0 ns | 0, 0.112 ns (hold, fast) | | | stock flow |
-| integ1 drawn area, DRC and LVS | | 97338 um2, DRC clean, LVS match | | | layout |
+| integ1 drawn area, DRC and LVS | | 97471 um2, DRC clean, LVS match | | | layout, `signoff run signoff/integ1.toml --only drc,lvs,pex` on commit 1c8a811 |
 
 sndr_g1 holds with 0.29 dB of margin at tt, 0.35 dB at ss_cold and 1.05 dB at ff_hot, and every corner's worst is bin 83 (8.1 kHz), whose third harmonic falls in band. That margin lies inside the spread over seeds: at one code and tone the SNDR of a record moves by about 2 dB with the noise seed, and the model's sweep of SNDR against R * C1 puts the worst of four seeds and four tones anywhere from 75.3 to 77.2 dB across the plateau of k. The row is met at the codes that the trim picks, but not with the 3 dB that the design review asks for, and OTA1's noise (57 nV/rtHz against its 45 nV/rtHz budget) is the next lever. dr holds with 4.5 to 5.4 dB. The flow's count of violations leaves out the 13 chip-level density and coverage markers of the flow's own DRC, which the stock fill cannot meet on a 138 um block (design notes).
 
@@ -114,7 +114,7 @@ The transistors read 0.50 dB above the model, well inside the 6.8 dB by which th
 
 ## Layout of integ1
 
-`make layout` runs layout/integ1.py in KLayout, which places the kit's PCells one at a time and draws its own wires into build/layout/integ1.gds (not committed). rbank, ota1 and both tuning banks each have their own file under layout/. The resistor bank is one interleaved common-centroid row of 1 x 233.2 um rppd units with dummies, the tuning banks a checkerboard of the two sides inside a ring of dummies, and OTA1's input pair eight 20 um fingers in one well (ABBABAAB). integ1 measures 351.4 x 276.2 um, and signoff's DRC and LVS pass on it. The design notes give the matched groups and the layout's failures.
+`make layout` runs layout/integ1.py in KLayout, which places the kit's PCells one at a time and draws its own wires into build/layout/integ1.gds (not committed). rbank, ota1 and both tuning banks each have their own file under layout/. The resistor bank is one interleaved common-centroid row of 1 x 233.2 um rppd units with dummies, the tuning banks a checkerboard of the two sides inside a ring of dummies, and OTA1's input pair eight 20 um fingers in one well (ABBABAAB). integ1 measures 351.9 x 276.2 um, and signoff's DRC and LVS pass on it. signoff's DRC does not flag Metal5 plates of the tuning array 0.54 um apart, under the 0.6 um that M5.f asks beside a line wider than 10 um, so that rule was measured on the drawn GDS of commit 1c8a811 with a KLayout space check run by hand, which found no pair under 0.6 um; CI does not run it. The design notes give the matched groups and the layout's failures.
 
 ![integ1 layout](doc/integ1_layout.png)
 

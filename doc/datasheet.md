@@ -75,7 +75,7 @@ Every figure is from CI's `signoff run` of commit 7d60fbf unless another run is 
 | Controller bench | around the model | 0 failures | 0 | | | RTL and model |
 | Controller reset test | unknown outputs after reset | 0 | 0 | | | RTL |
 | Controller flow | routing, antenna and DRC violations, chip-level density markers left out; worst slack | 0; at least 0 ns | 0; 0.112 ns | | | stock OpenROAD flow, slow and fast corners |
-| integ1 area | drawn, DRC clean, LVS matched | | 97338 um2 | | | layout |
+| integ1 area | drawn, DRC clean, LVS matched | | 97471 um2 | | | layout, `signoff run signoff/integ1.toml --only drc,lvs,pex` on commit 1c8a811 |
 
 Bin 83 is the worst tone at every corner, because its third harmonic (24.3 kHz) falls in band, and it also sets the SFDR, which misses the 85 dB stretch row. The peak SNDR holds with 0.29 dB of margin at tt, 0.35 dB at ss_cold and 1.05 dB at ff_hot. That is inside the spread over seeds, which is about 2 dB for one record at one code and tone, so the figure should be read as at the limit rather than above it. The dynamic range is G = 1 full scale against the in-band noise floor at G = 8 under a -60 dBFS tone, referred to the input. The noise in both is the .noise estimate, averaged in power over 100 Hz to 25 kHz with flicker included, of which the resistors give 126 nV/rtHz at G = 1 at tt.
 
@@ -111,7 +111,7 @@ Supply power at G = 8 and tt, from the power bench (integ1 extracted), against t
 
 ![power](power.png)
 
-The drawn integ1 (351.4 x 276.2 um):
+The drawn integ1 (351.9 x 276.2 um, commit 1c8a811). signoff's DRC does not flag a Metal5 space under the 0.6 um that M5.f asks beside a line wider than 10 um, so that rule was measured on this GDS with a KLayout space check run by hand, which found no pair under 0.6 um; CI does not run it.
 
 ![integ1 layout](integ1_layout.png)
 
