@@ -33,34 +33,34 @@ The tuning bank holds C1 (2.60 pF) at the nominal code 4 and steps by C1/11, fro
 
 integ1 (OTA1, the resistor bank and both tuning banks) is drawn, and the benches that instantiate it simulate its Magic-extracted netlist with the rest of the modulator as schematic. stab1 and cbank build their circuits from integ1's schematic pieces, so pm_ota1, pm_ota1_cm and the tuning rows are schematic figures, as are the rows of the other blocks. The model rows come from the real-number model, whose parameters the model bench takes from block runs of the same cells at the same corner, and whose noise is an estimate from .noise. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives). signoff labels the modulator's extracted rows 'met on the schematic', because its other cells are not drawn.
 
-The figures below are from `make signoff` in the `.ci/run` of commit 7d60fbf on a clean clone with shared/ beside it, an empty HOME and CI=true, on all eight cores of this machine (2074 s, 34.6 minutes, exit 0, with the transistor spectrum run on one of the cores throughout). Both verdicts are SIGNOFF PASS: integ1 (DRC, LVS, extraction, its gain row and its layout fault) and the modulator, with all 22 of its items met and the three faults caught: OTA1's small Miller capacitor by pm_ota1 (-2.4 to 1.1 deg), its small input pair by sndr_g1 at every corner (73.11 to 74.35 dB), and the controller's window one clock long by the logic bench (13 failures). The stretch row sfdr_g1 is printed and missed, which gates nothing. Mismatch rows use 8 fixed seeds. `taskset -c 0,1 bash .ci/run` on a clean clone of commit aa8e06e (which differs from 7d60fbf only in doc/, signoff/pending and the plot script) took 6427 s (107.1 minutes) and exited 0, with the same verdicts and every figure the same. That is under CI's 120 minutes on two cores and over the 90 minutes set for it. The modulator's rows took 5567 s of it and its faults 808 s, where the model bench at three corners with its trim and four seeds, and the fault that reruns it, add about 11 minutes against commit 4cbc567's 96.8.
+The figures below are from `make signoff` in the `.ci/run` of commit 2179a0c on a clean clone with shared/ beside it, an empty HOME and CI=true, on all eight cores of this machine (2727 s, 45.5 minutes, exit 0). Both verdicts are SIGNOFF PASS: integ1 (DRC, LVS, extraction, its gain row and its layout fault) and the modulator, with all 22 of its items met and the three faults caught: OTA1's small Miller capacitor by pm_ota1 (-2.4 to 1.1 deg), its small input pair by sndr_g1 at every corner (73.26 to 74.47 dB), and the controller's window one clock long by the logic bench (13 failures). The stretch row sfdr_g1 is printed and missed, which gates nothing. Mismatch rows use 8 fixed seeds. CI's time on two cores was last measured on commit aa8e06e: `taskset -c 0,1 bash .ci/run` on a clean clone took 6427 s (107.1 minutes) and exited 0. The changes since (the tuning array's pitch, the test-mode count's arithmetic and the logic bench's tolerance) add no simulation run. That is under CI's 120 minutes on two cores and over the 90 minutes set for it. The modulator's rows took 5567 s of it and its faults 808 s, where the model bench at three corners with its trim and four seeds, and the fault that reruns it, add about 11 minutes against commit 4cbc567's 96.8.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| sndr_g1: peak SNDR at G = 1, -3 dBFS, worst of seeds 1 to 4 and four tones, at the trimmed code | 76 dB | 76.29 | 76.35 | 77.05 | model |
-| dr: G = 1 full scale to the G = 8 noise floor, worst of seeds 1 to 4 | 86 dB | 90.95 | 91.41 | 90.50 | model |
-| sfdr_g1 (stretch, gates nothing) | 85 dB | 78.55 | 78.76 | 80.22 | model |
-| gain_error: worst gain code, 8 samples | 1% | 0.122% | 0.377% | 0.180% | integ1 extracted |
-| gain_error, integ1 alone, nominal devices (signoff/integ1.toml) | 1% | 0.064% | 0.063% | 0.123% | integ1 extracted |
-| mean_g1: mean at G = 1, 0.25 FS, 512 cycles | 2% FS | 0.0052% | 0.0055% | 0.0047% | integ1 extracted |
+| sndr_g1: peak SNDR at G = 1, -3 dBFS, worst of seeds 1 to 4 and four tones, at the trimmed code | 76 dB | 76.04 | 76.46 | 76.55 | model |
+| dr: G = 1 full scale to the G = 8 noise floor, worst of seeds 1 to 4 | 86 dB | 91.04 | 91.41 | 90.45 | model |
+| sfdr_g1 (stretch, gates nothing) | 85 dB | 78.86 | 78.96 | 79.52 | model |
+| gain_error: worst gain code, 8 samples | 1% | 0.131% | 0.272% | 0.191% | integ1 extracted |
+| gain_error, integ1 alone, nominal devices (signoff/integ1.toml) | 1% | 0.064% | 0.062% | 0.124% | integ1 extracted |
+| mean_g1: mean at G = 1, 0.25 FS, 512 cycles | 2% FS | 0.0051% | 0.0055% | 0.0047% | integ1 extracted |
 | function_tt: mean at G = 8, 0.25 FS, 512 cycles | 2% FS | 0.067% | | | integ1 extracted |
 | model_agreement: model against transistors on the same 512 decisions | 1% FS | 0 | 0 | 0.39% | model, integ1 extracted |
-| model_states (project row): x1 and x2 at the sample instants, rms and peak, model against transistors | 16% | 10.29% | 7.44% | 13.82% | model, integ1 extracted |
-| test_count: 256-cycle shorted count, one count 0.78% FS | 1% FS | 0.78% (127) | 0 (128) | 0 (128) | integ1 extracted, controller in d_cosim; tt from `signoff sim signoff/modulator.toml testmode --corner tt` on commit 53b23d9 |
+| model_states (project row): x1 and x2 at the sample instants, rms and peak, model against transistors | 16% | 10.21% | 7.46% | 13.80% | model, integ1 extracted |
+| test_count: 256-cycle shorted count, one count 0.78% FS | 1% FS | 0.78% (127) | 0 (128) | 0 (128) | integ1 extracted, controller in d_cosim |
 | power_g8: modulator + controller held in reset | 120 uW | 75.7 (70.39 + 5.33) uW | | | integ1 extracted |
 | startup | 100 cycles | 63 | 71 | 62 | integ1 extracted |
 | pm_ota1 | 55 deg | 70.1 | 73.0 | 62.9 | schematic |
 | pm_ota1_cm | 55 deg | 62.6 | 67.4 | 56.6 | schematic |
 | pm_ota2, worse phase | 55 deg | 81.7 | 86.9 | 78.5 | schematic |
 | rc_tune_low / rc_tune_high | -25% / +25% | -36.4% / +27.3% | -36.4% / +27.3% | -36.4% / +27.3% | schematic |
-| trim_pick (project row): codes from the trim's pick to a code within 0.5 dB of the best four-seed mean | 1 | 0 (code 5) | 0 (code 2) | 0 (code 5) | model |
-| ota1_offset (project row), 8 samples | 3 mV | 1.46 mV | 1.47 mV | 1.44 mV | integ1 extracted |
+| trim_pick (project row): codes from the trim's pick to a code within 0.5 dB of the best four-seed mean | 1 | 1 (code 6) | 0 (code 2) | 0 (code 5) | model |
+| ota1_offset (project row), 8 samples | 3 mV | 1.45 mV | 1.53 mV | 1.44 mV | integ1 extracted |
 | quant_margin (project row): q settled ahead of the fall of ph1 | 4 ns | 75.5 ns | 72.9 ns | 76.2 ns | schematic |
 | logic_bench, reset_test | 0 | 0 failures, 0 unknown outputs | | | RTL and model |
 | flow_violations, flow_slack: the controller through the stock flow, slow and fast | 0, 0 ns | 0, 0.112 ns (hold, fast) | | | stock flow |
-| integ1 drawn area, DRC and LVS | | 97471 um2, DRC clean, LVS match | | | layout, `signoff run signoff/integ1.toml --only drc,lvs,pex` on commit 1c8a811 |
+| integ1 drawn area, DRC and LVS | | 97471 um2, DRC clean, LVS match | | | layout |
 
-sndr_g1 holds with 0.29 dB of margin at tt, 0.35 dB at ss_cold and 1.05 dB at ff_hot, and every corner's worst is bin 83 (8.1 kHz), whose third harmonic falls in band. That margin lies inside the spread over seeds: at one code and tone the SNDR of a record moves by about 2 dB with the noise seed, and the model's sweep of SNDR against R * C1 puts the worst of four seeds and four tones anywhere from 75.3 to 77.2 dB across the plateau of k. The row is met at the codes that the trim picks, but not with the 3 dB that the design review asks for, and OTA1's noise (57 nV/rtHz against its 45 nV/rtHz budget) is the next lever. dr holds with 4.5 to 5.4 dB. The flow's count of violations leaves out the 13 chip-level density and coverage markers of the flow's own DRC, which the stock fill cannot meet on a 138 um block (design notes).
+sndr_g1 holds with 0.04 dB of margin at tt, 0.46 dB at ss_cold and 0.55 dB at ff_hot, and every corner's worst is bin 83 (8.1 kHz), whose third harmonic falls in band. That margin lies inside the spread over seeds: at one code and tone the SNDR of a record moves by about 2 dB with the noise seed, and the model's sweep of SNDR against R * C1 puts the worst of four seeds and four tones anywhere from 75.3 to 77.2 dB across the plateau of k. The row is met at the codes that the trim picks, but not with the 3 dB that the design review asks for, and OTA1's noise (57 nV/rtHz against its 45 nV/rtHz budget) is the next lever. dr holds with 4.5 to 5.4 dB. The flow's count of violations leaves out the 13 chip-level density and coverage markers of the flow's own DRC, which the stock fill cannot meet on a 138 um block (design notes).
 
 The whole modulator's cost a cycle, measured with ngspice's rusage on a copy of CI's mean_g8 deck at tt shortened to 64 cycles, is 25503 timepoints and 87204 Newton iterations on the circuit of commit 4c94350, against 25444 and 86974 on that of commit 70c8798 (125.6 s of CPU then, run alone). The new run took 164 s of CPU beside CI's two-core run, so its seconds run high, and it was not repeated alone. The budget is 1.4 s a cycle.
 
@@ -83,16 +83,16 @@ The resistors' share of the G = 1 noise density is solved from the G = 1 and G =
 
 | Figure (model bench) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Tuning code picked by the trim (R * C1) | 5 (709 ns) | 2 (645 ns) | 5 (584 ns) |
-| k = c / (a1 b) at the picked code | 2.59 | 2.36 | 2.14 |
-| OTA1 DC gain, bandwidth of the one-pole fit | 76.7 dB, 8.63 MHz | 77.3 dB, 8.14 MHz | 72.9 dB, 8.37 MHz |
+| Tuning code picked by the trim (R * C1) | 6 (767 ns) | 2 (645 ns) | 5 (584 ns) |
+| k = c / (a1 b) at the picked code | 2.80 | 2.36 | 2.14 |
+| OTA1 DC gain, bandwidth of the one-pole fit | 76.7 dB, 8.88 MHz | 77.3 dB, 8.14 MHz | 72.9 dB, 8.38 MHz |
 | OTA2 DC gain, unity-gain frequency, feedback factor | 57.0 dB, 16.3 MHz, 0.677 | 58.8 dB, 18.2 MHz, 0.684 | 55.5 dB, 15.7 MHz, 0.670 |
 | DAC edge after the clock's fall, drivers and reference | 2.59 ns, 189 Ohm | 3.55 ns, 229 Ohm | 2.12 ns, 174 Ohm |
 | Input noise at G = 1 / G = 8 (.noise estimate) | 173 / 75 nV/rtHz | 157 / 67 nV/rtHz | 183 / 80 nV/rtHz |
 | Resistors' share at G = 1, solved / 16kTR | 126.5 / 126.4 nV/rtHz | 116.9 / 116.8 nV/rtHz | 131.8 / 131.6 nV/rtHz |
-| SNDR at bin 83, seeds 1 to 4 | 77.28, 77.49, 76.51, 76.29 dB | 76.35, 78.15, 77.40, 79.30 dB | 77.40, 78.39, 77.05, 77.62 dB |
-| dr, seeds 1 to 4 | 91.92, 90.95, 91.39, 92.46 dB | 92.83, 91.41, 92.38, 92.73 dB | 91.33, 90.50, 90.84, 91.72 dB |
-| x1 and x2 peak, per side | 0.194, 0.078 V | 0.207, 0.090 V | 0.227, 0.106 V |
+| SNDR at bin 83, seeds 1 to 4 | 76.66, 77.82, 76.04, 76.57 dB | 76.46, 77.77, 77.63, 79.31 dB | 77.09, 77.68, 76.55, 77.41 dB |
+| dr, seeds 1 to 4 | 91.88, 91.04, 91.45, 92.11 dB | 92.80, 91.41, 92.32, 92.72 dB | 91.34, 90.45, 90.85, 91.51 dB |
+| x1 and x2 peak, per side | 0.186, 0.074 V | 0.206, 0.089 V | 0.229, 0.110 V |
 
 Bin 83 (8.1 kHz), whose third harmonic falls in band, is the worst tone at every corner. A 65536-sample record takes about 3 s of CPU, and the bench about four minutes at one corner.
 

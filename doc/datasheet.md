@@ -49,39 +49,41 @@ The corners simulated are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, slow pas
 
 ## Results
 
-Every figure is from CI's `signoff run` of commit 7d60fbf unless another run is named. Transistor figures are the worst over the corners and, where samples are named, over 8 fixed-seed mismatch samples. Model figures are the worst over seeds 1 to 4 and, for SNDR and SFDR, over tones at bins 31, 83, 157 and 233 of 65536 samples (3.0, 8.1, 15.3 and 22.8 kHz), at the tuning code that the production trim picks.
+Every figure is from CI's `signoff run` of commit 2179a0c unless another run is named. Transistor figures are the worst over the corners and, where samples are named, over 8 fixed-seed mismatch samples. Model figures are the worst over seeds 1 to 4 and, for SNDR and SFDR, over tones at bins 31, 83, 157 and 233 of 65536 samples (3.0, 8.1, 15.3 and 22.8 kHz), at the tuning code that the production trim picks.
 
 | Parameter | Condition | Specification | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Peak SNDR | G = 1, -3 dBFS, worst of four seeds and four tones | at least 76 dB | 76.29 dB | 76.35 dB | 77.05 dB | model, noise estimated |
-| Dynamic range | G = 1 full scale to the G = 8 floor, worst of four seeds | at least 86 dB | 90.95 dB | 91.41 dB | 90.50 dB | model, noise estimated |
-| SFDR | G = 1, -3 dBFS, worst of four seeds and four tones | 85 dB (stretch) | 78.55 dB | 78.76 dB | 80.22 dB | model |
-| Gain error, worst code | untrimmed, 8 samples | at most 1% | 0.122% | 0.377% | 0.180% | integ1 extracted |
-| Bitstream mean error | G = 1, 0.25 FS, 512 cycles | at most 2% FS | 0.0052% | 0.0055% | 0.0047% | integ1 extracted |
+| Peak SNDR | G = 1, -3 dBFS, worst of four seeds and four tones | at least 76 dB | 76.04 dB | 76.46 dB | 76.55 dB | model, noise estimated |
+| Dynamic range | G = 1 full scale to the G = 8 floor, worst of four seeds | at least 86 dB | 91.04 dB | 91.41 dB | 90.45 dB | model, noise estimated |
+| SFDR | G = 1, -3 dBFS, worst of four seeds and four tones | 85 dB (stretch) | 78.86 dB | 78.96 dB | 79.52 dB | model |
+| Gain error, worst code | untrimmed, 8 samples | at most 1% | 0.131% | 0.272% | 0.191% | integ1 extracted |
+| Bitstream mean error | G = 1, 0.25 FS, 512 cycles | at most 2% FS | 0.0051% | 0.0055% | 0.0047% | integ1 extracted |
 | Bitstream mean error | G = 8, 0.25 FS, 512 cycles | at most 2% FS | 0.067% | | | integ1 extracted |
 | Model against transistors | mean of the same 512 decisions | at most 1% FS | 0 | 0 | 0.39% | model and integ1 extracted |
-| Model against transistors | x1 and x2 at the sample instants, rms and peak, largest gap | 16% (project) | 10.3% | 7.4% | 13.8% | model and integ1 extracted |
-| Shorted test count | 256 clocks, from mid-scale, one count 0.78% FS | at most 1% FS | 0.78% (127) | 0 (128) | 0 (128) | integ1 extracted, controller in d_cosim; tt from `signoff sim signoff/modulator.toml testmode --corner tt` on commit 53b23d9 |
+| Model against transistors | x1 and x2 at the sample instants, rms and peak, largest gap | 16% (project) | 10.2% | 7.5% | 13.8% | model and integ1 extracted |
+| Shorted test count | 256 clocks, from mid-scale, one count 0.78% FS | at most 1% FS | 0.78% (127) | 0 (128) | 0 (128) | integ1 extracted, controller in d_cosim |
 | Supply power | G = 8, controller held in reset | at most 120 uW | 75.7 uW | | | integ1 extracted |
 | Start-up | supply ramp to settled output common modes | at most 100 cycles | 63 | 71 | 62 | integ1 extracted |
 | OTA1 phase margin | loaded loop, worst code | at least 55 deg | 70.1 deg | 73.0 deg | 62.9 deg | schematic |
 | OTA1 common-mode phase margin | loaded loop | at least 55 deg | 62.6 deg | 67.4 deg | 56.6 deg | schematic |
 | OTA2 phase margin | worse of ph1 and ph2 | at least 55 deg | 81.7 deg | 86.9 deg | 78.5 deg | schematic |
 | Tuning range of C1 | codes 0 and 7 against code 4 | -25% / +25% | -36.4% / +27.3% | -36.4% / +27.3% | -36.4% / +27.3% | schematic |
-| Tuning code picked by the trim | middle of the best three adjacent captures | | 5 (709 ns) | 2 (645 ns) | 5 (584 ns) | model bench, integ1 extracted |
-| OTA1 offset | 8 samples | | 1.46 mV | 1.47 mV | 1.44 mV | integ1 extracted |
+| Tuning code picked by the trim | middle of the best three adjacent captures | | 6 (767 ns) | 2 (645 ns) | 5 (584 ns) | model bench, integ1 extracted |
+| OTA1 offset | 8 samples | | 1.45 mV | 1.53 mV | 1.44 mV | integ1 extracted |
 | Input noise, averaged over 100 Hz to 25 kHz | G = 1 / G = 8, at the pins | | 173 / 75 nV/rtHz | 157 / 67 nV/rtHz | 183 / 80 nV/rtHz | .noise of integ1 extracted, estimate |
-| x1 and x2 peak, per side | G = 1, -3 dBFS | 0.3 V and 0.2 V (budget) | 0.194 / 0.078 V | 0.207 / 0.090 V | 0.227 / 0.106 V | model |
+| x1 and x2 peak, per side | G = 1, -3 dBFS | 0.3 V and 0.2 V (budget) | 0.186 / 0.074 V | 0.206 / 0.089 V | 0.229 / 0.110 V | model |
 | Controller bench | around the model | 0 failures | 0 | | | RTL and model |
 | Controller reset test | unknown outputs after reset | 0 | 0 | | | RTL |
 | Controller flow | routing, antenna and DRC violations, chip-level density markers left out; worst slack | 0; at least 0 ns | 0; 0.112 ns | | | stock OpenROAD flow, slow and fast corners |
-| integ1 area | drawn, DRC clean, LVS matched | | 97471 um2 | | | layout, `signoff run signoff/integ1.toml --only drc,lvs,pex` on commit 1c8a811 |
+| integ1 area | drawn, DRC clean, LVS matched | | 97471 um2 | | | layout |
 
-Bin 83 is the worst tone at every corner, because its third harmonic (24.3 kHz) falls in band, and it also sets the SFDR, which misses the 85 dB stretch row. The peak SNDR holds with 0.29 dB of margin at tt, 0.35 dB at ss_cold and 1.05 dB at ff_hot. That is inside the spread over seeds, which is about 2 dB for one record at one code and tone, so the figure should be read as at the limit rather than above it. The dynamic range is G = 1 full scale against the in-band noise floor at G = 8 under a -60 dBFS tone, referred to the input. The noise in both is the .noise estimate, averaged in power over 100 Hz to 25 kHz with flicker included, of which the resistors give 126 nV/rtHz at G = 1 at tt.
+Bin 83 is the worst tone at every corner, because its third harmonic (24.3 kHz) falls in band, and it also sets the SFDR, which misses the 85 dB stretch row. The peak SNDR holds with 0.04 dB of margin at tt, 0.46 dB at ss_cold and 0.55 dB at ff_hot. That is inside the spread over seeds, which is about 2 dB for one record at one code and tone, so the figure should be read as at the limit rather than above it. The dynamic range is G = 1 full scale against the in-band noise floor at G = 8 under a -60 dBFS tone, referred to the input. The noise in both is the .noise estimate, averaged in power over 100 Hz to 25 kHz with flicker included, of which the resistors give 126 nV/rtHz at G = 1 at tt.
 
 The flow's own KLayout check also reports 13 global density and 800 um coverage markers on the routed controller (Activ, GatPoly and Metal1 to Metal5 at 11 to 24% against minimums of 15 to 35%). Those rules are judged on the whole chip after its fill, and the stock fill cannot reach them on a 138 um block, so they are printed apart and not counted as violations.
 
 ## Plots
+
+The plots from `make datasheet-plots` (all below but the transistor spectrum) were made on the cells and model of commit 7d60fbf. Its integ1 placed the tuning array's columns and tight rows at a 14.26 um pitch, where they now sit at 14.32 um, so where a plot and the table above differ, the table (commit 2179a0c) holds for the circuit as it is now.
 
 SNDR against R * C1 at G = 1 and -3 dBFS at the three corners, from the model with each corner's parameters (the runs build/signoff/plots_model_C of `make datasheet-plots`, on the cells and model of commit 7d60fbf, integ1 extracted, the other blocks from their schematics), with C1 set for each R * C1. Each point is the worst of seeds 1 to 4 and the four tones, and the ticks mark each corner's tuning codes. SNDR falls steeply below k of about 2 and lies between about 75.3 and 77.2 dB from there to 1000 ns, so any code on that plateau serves, and the worst of four seeds crosses the 76 dB limit at several points of it. The noise is the .noise estimate.
 
@@ -117,4 +119,4 @@ The drawn integ1 (351.9 x 276.2 um, commit 1c8a811). signoff's DRC does not flag
 
 ## Production test and trim
 
-The production test procedure (the Production test procedure document beside this one) first trims R * C1. At G = 1 the tester applies a -3 dBFS sine at 8105.47 Hz, captures 65536 bits of dout at each of the eight tuning codes, computes each capture's SNDR, and keeps the middle code of the three adjacent codes whose SNDRs sum highest, about 82 ms in all. The model bench runs that trim at each corner and picks code 5 at tt, 2 at ss_cold and 5 at ff_hot, each within the codes whose four-seed mean lies within 0.5 dB of the best. The procedure then derives OTA1's offset from a shorted count and each gain step from counts at plus and minus half of that code's full scale, all over 4096 clocks, where one count is 0.049% of full scale. Each step is reported as G_k / G_1, in which the reference cancels, beside the absolute gain with the tester's reading of VREFP - VREFN.
+The production test procedure (the Production test procedure document beside this one) first trims R * C1. At G = 1 the tester applies a -3 dBFS sine at 8105.47 Hz, captures 65536 bits of dout at each of the eight tuning codes, computes each capture's SNDR, and keeps the middle code of the three adjacent codes whose SNDRs sum highest, about 82 ms in all. The model bench runs that trim at each corner and picks code 6 at tt, 2 at ss_cold and 5 at ff_hot. At ss_cold and ff_hot the pick lies among the codes whose four-seed mean is within 0.5 dB of the best; at tt it lies one code from them (code 6's mean is 0.56 dB below code 4's), which the trim_pick row allows. The procedure then derives OTA1's offset from a shorted count and each gain step from counts at plus and minus half of that code's full scale, all over 4096 clocks, where one count is 0.049% of full scale. Each step is reported as G_k / G_1, in which the reference cancels, beside the absolute gain with the tester's reading of VREFP - VREFN.

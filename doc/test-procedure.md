@@ -143,7 +143,7 @@ To check the finite-gain term, the same bench was also run with nominal input co
 
 ## At tt, with the circuit's parameters
 
-The model bench writes the parameters that it took from the block runs to model_overrides.json in its run folder. We ran `signoff sim signoff/modulator.toml model --corner tt` on the current circuit (integ1 extracted, the other blocks from their schematics, the loop at k = 16/7 at code 4), and then `python3 benches/procedure.py --params FILE` on that file with offset1 set to 1.46 mV, the largest OTA1 offset of the gain bench's 8 mismatch samples at tt in CI. With nominal devices the extracted OTA1 has no offset of its own. The noise density of the .noise estimate (173 nV/rtHz at G = 1) is on in these runs. The path ratios include the 189 Ohm of the DAC drivers and the reference, and OTA1's A0 is 6797 (76.6 dB).
+The model bench writes the parameters that it took from the block runs to model_overrides.json in its run folder. We ran `signoff sim signoff/modulator.toml model --corner tt` on the circuit of commit 3076fbf (integ1 extracted, the other blocks from their schematics, the loop at k = 16/7 at code 4), and then `python3 benches/procedure.py --params FILE` on that file with offset1 set to 1.46 mV, the largest OTA1 offset of the gain bench's 8 mismatch samples at tt in CI of commit 7d60fbf. With nominal devices the extracted OTA1 has no offset of its own. The noise density of the .noise estimate (173 nV/rtHz at G = 1) is on in these runs. The path ratios include the 189 Ohm of the DAC drivers and the reference, and OTA1's A0 is 6797 (76.6 dB).
 
 | Code | Shorted | +0.5 FS | -0.5 FS | Path ratio | Model DC gain | Derived gain | Gap (%) | Model step | Derived step | Step gap (%) | OTA1 offset (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
