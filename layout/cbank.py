@@ -24,11 +24,12 @@ PLATE_M5 = 0.6
 PLATE_TM1 = 0.04
 
 # Pitches are set by the Metal5 plates, 13.72 wide: beside a line wider than 10 over a run of more than 10, Metal5
-# keeps 0.6 (M5.f), so 13.72 + 0.6 = 14.32, which also leaves the TopMetal1 plates 1.72 apart (1.64 needed).
-# The rows that bring their top plates down to Metal5 share a wider gap, because a TopMetal1 tab with its TopVia1
-# must keep 1.64 from the facing plate.
-PITCH_X = 14.32
-PITCH_TIGHT = 14.32
+# keeps 0.6 (M5.f), so the pitch is 13.72 + 0.6 = 14.32, which also leaves the TopMetal1 plates 1.72 apart (1.64
+# needed). The rows that bring their top plates down to Metal5 share a wider gap, because a TopMetal1 tab with its
+# TopVia1 must keep 1.64 from the facing plate.
+M5_WIDE_SPACE = 0.6
+PITCH_X = round(SIDE + 2 * PLATE_M5 + M5_WIDE_SPACE, 3)
+PITCH_TIGHT = PITCH_X
 PITCH_TAB = 16.05
 ROW_GAPS = [PITCH_TIGHT, PITCH_TAB, PITCH_TIGHT, PITCH_TAB, PITCH_TIGHT]
 X0 = 1.6
